@@ -1,0 +1,39 @@
+PDK ?= ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := ota_core dac_switch dac_array comparator mode_switch vcm_gen bias
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists test unit-test signoff calibrate clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem writes the top level as a comment unless asked for an LVS netlist, which
+# changes the device formats, so the comment marks are taken off here instead
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/$* $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/xschem/$* --tcl 'set undo_type memory' $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
+
+include logic.mk
+
+unit-test:
+	$(PYTHON) -m pytest -q tests
+
+test: all unit-test logic-test signoff
+
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+calibrate: all
+	signoff sim signoff/diptune.toml calib --corner typ | tee build/calibrate.log
+	$(PYTHON) scripts/record_calibration.py build/calibrate.log doc/calibration.md
+
+clean:
+	rm -rf build

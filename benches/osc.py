@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""First count window of a calibration at code 32 against the small-signal f0 at code 32."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+import numpy as np
+
+from diptune_meas import rawfile, tuning
+from diptune_meas.bench import BenchError, Run, figure, whole, rising_edges
+
+CAL_EN = 20e-6
+TARGET_COUNT = 211
+LIMIT = 1.5e-3
+
+
+def main():
+    run = Run()
+    f0 = tuning.f0_at(run, "ac_code32", 32)
+
+    # stop as soon as b5 is decided, since b4 is set for the next trial either way
+    circuit = whole(run.vdd, TARGET_COUNT, CAL_EN, rsrc=tuning.source_resistance())
+    control = ["save v(out) v(vcm) v(xdut.comp_out) v(code4) v(xdut.osc_en)",
+               f"stop when v(code4) > {run.vdd / 2}",
+               f"tran 0.2u {LIMIT:.6g} 0 0.2u", "write osc.raw v(out) v(vcm) v(xdut.comp_out) v(code4) v(xdut.osc_en)"]
+    run.simulate("osc", circuit, control)
+    plot = rawfile.last(run.folder / "osc.raw", "Transient")
+    time, out, vcm, comparator, code4 = (plot[name] for name in ("time", "v(out)", "v(vcm)", "v(xdut.comp_out)", "v(code4)"))
+    decided = rising_edges(time, code4, run.vdd / 2)
+    if not decided:
+        raise BenchError(f"the first window did not end within {LIMIT * 1e3:g} ms")
+    edges = [edge for edge in rising_edges(time, comparator, run.vdd / 2) if edge < decided[0]]
+    if len(edges) < 9:
+        raise BenchError(f"only {len(edges)} comparator edges before the first decision")
+    window = edges[-9:]
+    frequency = 8 / (window[-1] - window[0])
+    inside = (time >= window[0]) & (time <= window[-1])
+    swing = out[inside] - vcm[inside]
+    figure("f0_code32_khz", f0 / 1e3)
+    figure("osc_khz", frequency / 1e3)
+    figure("osc_error_pct", 100 * (frequency - f0) / f0)
+    figure("first_count_us", (decided[0] - CAL_EN) * 1e6)
+    figure("amplitude_mv", 1e3 * (np.max(swing) - np.min(swing)) / 2)
+    figure("comparator_edges", len(edges))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError) as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

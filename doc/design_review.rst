@@ -1,0 +1,79 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by hand calculation and short numerical models of the biquad, the R string and the relay loop. A second pass over the same plan followed. Each row below is a failing case that the review showed, with the fix that the design carries and the test or run that now covers it. Rows R1 to R10 come from the first pass and rows S1 to S3 from the second. The status column says what the current build runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The relay cannot start itself. A step of a (2.5 mV) on K rings OUT by a sqrt(C1/C2), about 2.6 mV, which never crosses the comparator's hysteresis, and ngspice adds no noise. Every calibration would end on the watchdog at code 32.
+     - serious
+     - The logic holds K on a kick level about 50 mV below VCM for the first 4 clock cycles of oscillation mode. Benches start from a settled operating point with no initial conditions.
+     - osc bench from a quiet operating point (rows first_count and osc_error); logic test case with no comparator edge.
+   * - R2
+     - A single 2 MOhm rppd degeneration resistor carries 0.37 pF, which gives Gm a phase lead of 15 mrad (44 mrad drawn as one instance). Each mrad adds about as much to 1/Q, so the gain falls to 18 dB and the bandwidth rises to 5 to 7 kHz.
+     - serious
+     - R5 of 0.75 MOhm with 2.1 uA of pre-stage current, excess phase held to 2 mrad. Every rppd resistor of the signal path is a chain of 8 or more instances.
+     - ota bench prints gm_phase_mrad, own row ota_phase; rows gain and bandwidth.
+   * - R3
+     - R2 of 10 MOhm rppd holds 1.85 pF, so tap B lags OUT by 0.83 rad at 38 kHz in normal mode but not in calibration. The oscillation runs 2.5% below the AC f0 and the calibration lands 2.6% high. One lumped instance shows only 0.19 rad.
+     - serious
+     - Compensated divider with a cmim of about 0.3 pF across R2, drawn as a chain, trimmed for V(B)/V(OUT) within 2 mrad of R1/Rt.
+     - ac bench prints tap_phase_mrad, own row tap_phase; row osc_error.
+   * - R4
+     - OTA output conductance was missing from H0. A pair driving OUT directly gives one device's ro, too low for the gain row at fast_hot, and cannot be cascoded at 1.08 V.
+     - serious
+     - Symmetrical OTA with wide-swing cascoded mirrors of ratio 1:2 (Ro of 120 MOhm or more); Go is in the H0 equation.
+     - ota bench prints ro_mohm, own row ota_ro at fast_hot; rows gain, bandwidth and hd3.
+   * - R5
+     - With a fixed relay level the oscillation amplitude follows (32 + code), up to 0.26 V, and 1.2% of Gm compression per OTA at 173 mV would move the oscillation by -1.8%.
+     - serious
+     - Relay level of about 1.25 mV so that the amplitude stays within 60 to 120 mV at every deciding code, hysteresis of about 5 mV, Gm compression of 0.3% or less at the largest calibration amplitude.
+     - osc bench prints amplitude_mv, own row osc_amplitude; ota bench prints compression_pct, own row ota_compression at slow_cold; model rows at codes 0, 32 and 63 (model not built yet).
+   * - R6
+     - The watchdog covered only a calibration with no edge at all. One relay flip followed by silence left the logic waiting forever with the damping open.
+     - serious
+     - The watchdog restarts at every synchronised comparator edge and fires after 150 cycles without one. The first firing repeats the kick, the second or a total of 5 ms restores code 32 with cal_fault.
+     - logic test cases: no edge, one edge then silence, edges stopping mid-search.
+   * - R7
+     - The calibrated-error budget left out DAC DNL. At fast_hot the 38 kHz code sits on the b4 carry, and 0.5 LSB of DNL brings the sum to 2.98%.
+     - minor
+     - DNL term added to the budget, oscillation offset held to 0.5%, units sized for 1.5% sigma.
+     - dac_array row dnl with 8 samples (array not drawn yet); model rows (not built yet).
+   * - R8
+     - The supply budget had no room for the cascode bias, a folded pre-stage or the output mirrors, and the logic's current is invisible to d_cosim.
+     - minor
+     - Budget restated branch by branch at 23.4 uA. The logic's current is an estimate from the flow's power report.
+     - row supply_current (idd bench); logic estimate waits for the flow.
+   * - R9
+     - cal_done rose at the restore while OUT still rang at up to 208 mV, which a demodulator would read as a burst.
+     - minor
+     - cal_done rises 500 clock cycles after the restore. The code is latched at the restore.
+     - calib bench prints ring_at_done_mv, own row ring_at_done; logic test checks the delay.
+   * - R10
+     - Arithmetic slips in the plan (Q_osc, the code of 55 units, the count at fast_hot).
+     - minor
+     - Corrected in the plan.
+     - none needed
+   * - S1
+     - A 20 mV signal at 40 kHz on inp during calibration reaches OUT with the gain of K and captures the relay. At trial code 24 the count reads 200 against 210 and the code latches at least 3.4% low with no fault.
+     - serious
+     - While osc_en is high, mode_switch holds C1's input plate on VCM through a transmission gate and disconnects inp.
+     - calib bench runs with 20 mV at 40 kHz on the source during the whole calibration.
+   * - S2
+     - Source resistance at inp adds a damping conductance Gm^2 Rs at OUT. At 5 kOhm the gain falls to 18.1 dB and the oscillation amplitude halves.
+     - serious
+     - The largest source resistance is stated in the datasheet as 1 kOhm. The C1 plate switch is sized for a few hundred ohms.
+     - ac, hd3 and osc benches run with the 1 kOhm source. A second run at 50 ohm is not built yet.
+   * - S3
+     - The model bench would run one calibration per corner at one chance position on the code grid, so an offset that passes its own row can still exceed 3% after calibration.
+     - serious
+     - The model bench must sweep the f0 scale across one full code step at each corner, with 0.5 LSB of DNL and several clock phases, and report the worst error.
+     - not built yet: listed as pending with the model.

@@ -1,0 +1,155 @@
+"""Shared parts of the command benches: the run folder, the circuit around diptune and ngspice itself."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LEVELS = ["spice/ota.sp", "spice/biquad.sp", "spice/diptune_core.sp", "spice/diptune.sp"]
+COSIM = ROOT / "build" / "diptune_cal_cosim.so"
+ERRORS = re.compile(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*|"
+                    r".*no such vector.*|.*could not find.*|.*unknown subckt.*|.*can't find.*)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figure(name, value):
+    """One figure in the form the sign-off tool reads."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+class Run:
+    """One run at one corner, in the folder that the sign-off tool gives."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not set: {', '.join(missing)} (run the bench through signoff)")
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+    def includes(self):
+        return [f'.include "{self.header}"', f'.include "{self.netlist}"', *(f'.include "{ROOT / level}"' for level in LEVELS)]
+
+    def simulate(self, name, circuit, control, options="method=gear reltol=1e-4"):
+        """Writes NAME.sp, runs ngspice on it in the run folder and returns the log."""
+        deck = self.folder / f"{name}.sp"
+        lines = [f"diptune {name}", *self.includes(), f".option {options}", *circuit, ".control", *control, ".endc", ".end"]
+        deck.write_text("\n".join(lines) + "\n")
+        log = self.folder / f"{name}.log"
+        for stale in self.folder.glob(f"{name}*.raw"):
+            stale.unlink()
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        found = ERRORS.findall(text)
+        if done.returncode != 0 or found:
+            raise BenchError(f"ngspice failed on {deck}: {found[0] if found else 'exit ' + str(done.returncode)} (see {log})")
+        return text
+
+
+def code_bits(code):
+    if not 0 <= code <= 63:
+        raise BenchError(f"code {code} is outside 0 to 63")
+    return [(code >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def code_alters(code, vdd):
+    """Control lines that set the static code sources vb5 to vb0."""
+    return [f"alter vb{bit} dc = {vdd * level}" for bit, level in zip(range(5, -1, -1), code_bits(code))]
+
+
+def core(vdd, code=32, rsrc=1000.0, inp_ac=1.0, inp_tran="", osc_en="0", kick="0", comp_en="0"):
+    """diptune_core with its reference current, input source and load; the mode pins take a source's value text."""
+    lines = [
+        "vvdd vdd 0 {vdd}",
+        "* reference current, with the output resistance of a cascoded source",
+        "iiref 0 iref dc 1u",
+        "rref iref 0 100meg",
+        "cref iref 0 0.5p",
+        "* input from the preamplifier through its source resistance",
+        f"vsrc src 0 dc 0.6 ac {inp_ac} {inp_tran}",
+        f"rsrc src inp {rsrc}",
+        "* next stage and logic input loads",
+        "cload out 0 1p",
+        "ccomp comp_out 0 5f",
+        f"vosc osc_en 0 {osc_en}",
+        f"vkick kick 0 {kick}",
+        f"vcompen comp_en 0 {comp_en}",
+        *(f"vb{bit} b{bit} 0 dc {vdd * level}" for bit, level in zip(range(5, -1, -1), code_bits(code))),
+        "xdut vdd 0 iref inp out vcm osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptune_core",
+    ]
+    return lines
+
+
+def logic_models(vdd):
+    """The logic library and its bridges, with the edges of a real output cell."""
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM} is missing (make logic)")
+    return [
+        f'.model cal_logic d_cosim(simulation="{COSIM}")',
+        f".model cal_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g})",
+        f".model cal_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=100p t_fall=100p)",
+    ]
+
+
+def whole(vdd, target, cal_en_at, inp_tran="", rsrc=1000.0):
+    """diptune with its logic, a 1 MHz clock, reset released at 5 us and a rising cal_en."""
+    bits = [(target >> bit) & 1 for bit in range(9, -1, -1)]
+    if not 0 <= target < 1024:
+        raise BenchError(f"target {target} does not fit 10 bits")
+    edge = 5e-9
+    lines = [
+        "vvdd vdd 0 {vdd}",
+        "* reference current, with the output resistance of a cascoded source",
+        "iiref 0 iref dc 1u",
+        "rref iref 0 100meg",
+        "cref iref 0 0.5p",
+        "* input from the preamplifier through its source resistance",
+        f"{inp_tran or 'vsrc src 0 dc 0.6'}",
+        f"rsrc src inp {rsrc}",
+        "* clock, reset and enable through driver resistance into the logic's input load",
+        f"vclk clk_drive 0 pulse(0 {vdd} 0.5u {edge} {edge} {0.5e-6 - edge:.9g} 1u)",
+        "rclk clk_drive clk 1k",
+        "cclk clk 0 10f",
+        f"vrst rst_drive 0 pwl(0 0 5u 0 {5e-6 + edge:.9g} {vdd})",
+        "rrst rst_drive rst_n 1k",
+        "crst rst_n 0 10f",
+        f"ven en_drive 0 pwl(0 0 {cal_en_at:.9g} 0 {cal_en_at + edge:.9g} {vdd})",
+        "ren en_drive cal_en 1k",
+        "cen cal_en 0 10f",
+        *(f"vt{bit} t{bit} 0 dc {vdd * level}" for bit, level in zip(range(9, -1, -1), bits)),
+        "* next stage and status loads",
+        "cload out 0 1p",
+        *(f"c{name} {name} 0 5f" for name in ("cal_done", "cal_range", "cal_fault", "code5", "code4", "code3", "code2", "code1", "code0")),
+        "xdut vdd 0 iref inp out vcm clk rst_n cal_en t9 t8 t7 t6 t5 t4 t3 t2 t1 t0",
+        "+ code5 code4 code3 code2 code1 code0 cal_done cal_range cal_fault diptune",
+        *logic_models(vdd),
+    ]
+    return lines
+
+
+def rising_edges(time, signal, level, hold=2e-6):
+    """Times where the signal rises through the level, ignoring crossings closer than hold to the one before."""
+    import numpy as np
+    above = signal > level
+    found = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = []
+    for index in found:
+        t = time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+        if not edges or t - edges[-1] > hold:
+            edges.append(float(t))
+    return edges
+
+
+def falling_edges(time, signal, level, hold=2e-6):
+    return rising_edges(time, -signal, -level, hold)

@@ -1,0 +1,43 @@
+"""The filter's f0 against the code, by AC, and the search for the code nearest a target."""
+
+import os
+
+from . import acfit, rawfile
+from .bench import BenchError, code_alters, core
+
+TAP = "v(xdut.xfilter.tap)"
+
+
+def source_resistance():
+    return float(os.environ.get("SIGNOFF_RSRC", "1000"))
+
+
+def sweep(run, name, codes, points_per_decade=100):
+    """Response of out and of the damping tap to the source, one AC sweep per code."""
+    control = ["set appendwrite"]
+    for code in codes:
+        control += code_alters(code, run.vdd)
+        control += [f"ac dec {points_per_decade} 8k 200k", f"write {name}.raw v(out) {TAP}"]
+    run.simulate(name, core(run.vdd, rsrc=source_resistance()), control)
+    plots = [plot for plot in rawfile.read(run.folder / f"{name}.raw") if plot.name.lower().startswith("ac")]
+    if len(plots) != len(codes):
+        raise BenchError(f"{name}: {len(plots)} AC plots for {len(codes)} codes")
+    return {code: (plot["frequency"].real, plot["v(out)"], plot[TAP]) for code, plot in zip(codes, plots)}
+
+
+def search(run, target):
+    """f0 at codes 0 and 63, the code whose f0 is nearest the target, its fit and its response."""
+    ends = sweep(run, "ac_ends", [0, 63])
+    f0 = {code: acfit.fit(frequency, out)["f0"] for code, (frequency, out, _) in ends.items()}
+    step = (f0[63] - f0[0]) / 63
+    guess = int(round((target - f0[0]) / step)) if step > 0 else 32
+    codes = sorted({min(63, max(0, code)) for code in (guess - 1, guess, guess + 1)})
+    near = sweep(run, "ac_near", codes, 400)
+    fits = {code: acfit.fit(frequency, out) for code, (frequency, out, _) in near.items()}
+    chosen = codes[acfit.nearest([fits[code]["f0"] for code in codes], target)]
+    return f0, chosen, fits[chosen], near[chosen]
+
+
+def f0_at(run, name, code):
+    frequency, out, _ = sweep(run, name, [code], 400)[code]
+    return acfit.fit(frequency, out)["f0"]
