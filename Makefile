@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists test unit-test signoff calibrate clean
 
-all: netlists logic
+all: netlists cosim
 
 netlists: $(NETLISTS)
 

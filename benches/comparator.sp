@@ -14,9 +14,11 @@ vaux aux 0 {vdd}
 
 * icomp from a pmos mirror so the pin floats when disabled
 iref mref 0 0.5u
+cmref mref aux 10f
 xpref mref mref aux aux sg13_lv_pmos w=4u l=16u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpout ibias mref vdd vdd sg13_lv_pmos w=4u l=16u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 iref2 mref2 0 0.5u
+cmref2 mref2 aux 10f
 xpref2 mref2 mref2 aux aux sg13_lv_pmos w=4u l=16u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpout2 ibias2 mref2 aux aux sg13_lv_pmos w=4u l=16u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -38,16 +40,16 @@ xdut vdd 0 inp inn en ibias out comparator
 cout out 0 10f
 
 * second copy on its own supply sees a slow ramp for the hysteresis
-vramp ramp inn pwl(0 -20m 1m 20m 2m -20m)
+vramp ramp inn pwl(0 -20m 0.5m 20m 1m -20m)
 rramp ramp inpr 10k
 xhys aux 0 inpr inn aux ibias2 outr comparator
 coutr outr 0 10f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn) v(inpr) v(out) v(outr) i(vvdd)
-tran 20n 2m 0 50n
+tran 10n 1m 0 20n
 
 let diff = v(inp) - v(inn)
 let diffr = v(inpr) - v(inn)
