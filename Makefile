@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test unit-test signoff calibrate clean
+.PHONY: all netlists test unit-test signoff calibrate plots clean
 
 all: netlists cosim
 
@@ -34,6 +34,15 @@ signoff: all
 calibrate: all
 	signoff sim signoff/diptune.toml calib --corner typ | tee build/calibrate.log
 	$(PYTHON) scripts/record_calibration.py build/calibrate.log doc/calibration.md
+
+# the datasheet's curves, from an ac run and the raw file of the last make calibrate
+AC_RUN := build/signoff/diptune.sim.ac/spec/ac/typ
+CALIB_RAW := build/signoff/diptune.sim.calib/spec/calib/typ/calib.raw
+
+plots: all
+	test -f $(CALIB_RAW) || { echo "run make calibrate first"; exit 1; }
+	signoff sim signoff/diptune.toml ac --corner typ --samples 0
+	$(PYTHON) scripts/plot_datasheet.py $(AC_RUN)/ac_ends.raw $(AC_RUN)/ac_near.raw $(CALIB_RAW) doc
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ diptune supply current in normal mode
 .include ../spice/diptune_core.sp
 
 .param vdd=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 vvdd vdd 0 {vdd}
 

@@ -22,12 +22,12 @@ def main():
 
     # stop as soon as b5 is decided, since b4 is set for the next trial either way
     circuit = whole(run.vdd, TARGET_COUNT, CAL_EN, rsrc=tuning.source_resistance())
-    control = ["save v(out) v(vcm) v(xdut.comp_out) v(code4) v(xdut.osc_en)",
+    control = ["save v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en)",
                f"stop when v(code4) > {run.vdd / 2}",
-               f"tran 0.2u {LIMIT:.6g} 0 0.2u", "write osc.raw v(out) v(vcm) v(xdut.comp_out) v(code4) v(xdut.osc_en)"]
+               f"tran 0.2u {LIMIT:.6g} 0 0.2u", "write osc.raw v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en)"]
     run.simulate("osc", circuit, control)
     plot = rawfile.last(run.folder / "osc.raw", "Transient")
-    time, out, vcm, comparator, code4 = (plot[name] for name in ("time", "v(out)", "v(vcm)", "v(xdut.comp_out)", "v(code4)"))
+    time, out, comparator, code4 = (plot[name] for name in ("time", "v(out)", "v(xdut.comp_out)", "v(code4)"))
     decided = rising_edges(time, code4, run.vdd / 2)
     if not decided:
         raise BenchError(f"the first window did not end within {LIMIT * 1e3:g} ms")
@@ -37,7 +37,7 @@ def main():
     window = edges[-9:]
     frequency = 8 / (window[-1] - window[0])
     inside = (time >= window[0]) & (time <= window[-1])
-    swing = out[inside] - vcm[inside]
+    swing = out[inside]
     figure("f0_code32_khz", f0 / 1e3)
     figure("osc_khz", frequency / 1e3)
     figure("osc_error_pct", 100 * (frequency - f0) / f0)

@@ -25,8 +25,8 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
    * - R3
      - R2 of 10 MOhm rppd holds 1.85 pF, so tap B lags OUT by 0.83 rad at 38 kHz in normal mode but not in calibration. The oscillation runs 2.5% below the AC f0 and the calibration lands 2.6% high. One lumped instance shows only 0.19 rad.
      - serious
-     - Compensated divider with a cmim of about 0.3 pF across R2, drawn as a chain, trimmed for V(B)/V(OUT) within 2 mrad of R1/Rt.
-     - ac bench prints tap_phase_mrad, own row tap_phase; row osc_error.
+     - Compensated divider drawn as a chain. One cmim across R2 cannot set both phase and magnitude, so a second bridges the first half of R2, and the pair is trimmed at the typical corner. Because rppd and cmim move apart over corners, the trim does not hold the 2 mrad there. A tap phase φ moves the AC f0 by about -0.5 sqrt(C1/C2) (R1/Rt) φ, which is 0.004% per mrad, so osc_error is the row that matters.
+     - ac bench prints tap_phase_mrad, own row tap_phase at every corner; row osc_error.
    * - R4
      - OTA output conductance was missing from H0. A pair driving OUT directly gives one device's ro, too low for the gain row at fast_hot, and cannot be cascoded at 1.08 V.
      - serious
@@ -35,7 +35,7 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
    * - R5
      - With a fixed relay level the oscillation amplitude follows (32 + code), up to 0.26 V, and 1.2% of Gm compression per OTA at 173 mV would move the oscillation by -1.8%.
      - serious
-     - Relay level of about 1.25 mV so that the amplitude stays within 60 to 120 mV at every deciding code, hysteresis of about 5 mV, Gm compression of 0.3% or less at the largest calibration amplitude.
+     - Relay level of about 1.25 mV so that the amplitude stays within 60 to 120 mV at every deciding code, and Gm compression of 0.3% or less at the largest calibration amplitude. The comparator has no hysteresis, so it adds no hysteresis lag (see the design failures).
      - osc bench prints amplitude_mv, own row osc_amplitude; ota bench prints compression_pct, own row ota_compression at slow_cold; model rows at codes 0, 32 and 63 (model not built yet).
    * - R6
      - The watchdog covered only a calibration with no edge at all. One relay flip followed by silence left the logic waiting forever with the damping open.
@@ -65,13 +65,13 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
    * - S1
      - A 20 mV signal at 40 kHz on inp during calibration reaches OUT with the gain of K and captures the relay. At trial code 24 the count reads 200 against 210 and the code latches at least 3.4% low with no fault.
      - serious
-     - While osc_en is high, mode_switch holds C1's input plate on VCM through a transmission gate and disconnects inp.
+     - While osc_en is high, mode_switch holds C1's input plate on VCM through a transmission gate and disconnects inp. OTA1 takes VCM through a low-pass, so C1's current on VCM does not change OTA1's Gm in calibration.
      - calib bench runs with 20 mV at 40 kHz on the source during the whole calibration.
    * - S2
      - Source resistance at inp adds a damping conductance Gm^2 Rs at OUT. At 5 kOhm the gain falls to 18.1 dB and the oscillation amplitude halves.
      - serious
      - The largest source resistance is stated in the datasheet as 1 kOhm. The C1 plate switch is sized for a few hundred ohms.
-     - ac, hd3 and osc benches run with the 1 kOhm source. A second run at 50 ohm is not built yet.
+     - The main rows run the ac, hd3 and osc benches from 1 kOhm. Own rows gain_low_source, bandwidth_low_source and hd3_low_source repeat them from 50 ohm at every corner, and osc_amplitude_low_source at the typical corner, since the source is switched off C1 in calibration.
    * - S3
      - The model bench would run one calibration per corner at one chance position on the code grid, so an offset that passes its own row can still exceed 3% after calibration.
      - serious

@@ -1,8 +1,32 @@
 .subckt biquad vdd vss inp out vcm osc_en kick relay ipre1 idac1 ipre2 idac2 ilad b5 b4 b3 b2 b1 b0
 
 * integrators
-xota1 vdd vss vcm out a ipre1 idac1 b5 b4 b3 b2 b1 b0 ota
+xota1 vdd vss vref out a ipre1 idac1 b5 b4 b3 b2 b1 b0 ota
 xota2 vdd vss a inn2 out ipre2 idac2 b5 b4 b3 b2 b1 b0 ota
+
+* quiet reference for ota1
+* in calibration c1 returns to vcm, and its current on the 33 kohm of vcm would raise ota1's gm
+* by gm*r (about 15%), so ota1 senses vcm through a 1 khz low-pass
+xrqa vcm rqa vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqb rqa rqb vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqc rqb rqc vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqd rqc rqd vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqe rqd rqe vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqf rqe rqf vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqg rqf rqg vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqh rqg rqh vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqi rqh rqi vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqj rqi rqj vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqk rqj rqk vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrql rqk rql vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqm rql rqm vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqn rqm rqn vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqo rqn rqo vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrqp rqo vref vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xcqa vref vss cap_cmim w=54.7u l=54.7u
+xcqb vref vss cap_cmim w=54.7u l=54.7u
+xcqc vref vss cap_cmim w=54.7u l=54.7u
+xcqd vref vss cap_cmim w=54.7u l=54.7u
 
 * damping and relay switches
 xmode vdd vss osc_en kick relay vcm inp tap c1p inn2 ilad mode_switch
@@ -50,6 +74,6 @@ xr1h r1g vcm vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
 * compensation of the string
 * the first half of r2 is bridged as well, because with one capacitor across r2 the tap
 * cannot match r1/(r1+r2) in both phase and magnitude at 38 kHz (w r2 c is about 4.5)
-xcc out tap cap_cmim w=8.06u l=8.06u
+xcc out tap cap_cmim w=8.14u l=8.14u
 xcg out r2h cap_cmim w=29.7u l=29.7u
 .ends

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {hysteresis latch} -20 -420 0 0 0.3 0.3 {}
+T {positive-feedback load} -20 -420 0 0 0.3 0.3 {}
 T {the cross pair is only 1.22x the diode because the narrow-width shift of the 1u loads
 leaves an effective ratio near 1.05, which gives about 1.8 mV each way} -20 -480 0 0 0.2 0.2 {}
 T {input pair} -20 -80 0 0 0.3 0.3 {}
@@ -27,16 +27,16 @@ C {lab_pin.sym} 20 -270 0 1 {name=p10 lab=x1}
 C {lab_pin.sym} -20 -300 0 0 {name=p11 lab=x1}
 C {lab_pin.sym} 20 -330 0 1 {name=p12 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=p13 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M5 l=0.5u w=1.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.4148p ad=0.4148p ps=3.12u pd=3.12u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M5 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {sets the hysteresis} 240 -250 0 0 0.15 0.15 {}
+T {0.8 of the diode, gain x5 and no latch} 240 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -270 0 1 {name=p14 lab=x1}
 C {lab_pin.sym} 180 -300 0 0 {name=p15 lab=x2}
 C {lab_pin.sym} 220 -330 0 1 {name=p16 lab=vdd}
 C {lab_pin.sym} 220 -300 0 1 {name=p17 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M6 l=0.5u w=1.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.4148p ad=0.4148p ps=3.12u pd=3.12u
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M6 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {sets the hysteresis} 440 -250 0 0 0.15 0.15 {}
+T {0.8 of the diode, gain x5 and no latch} 440 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -270 0 1 {name=p18 lab=x2}
 C {lab_pin.sym} 380 -300 0 0 {name=p19 lab=x1}
 C {lab_pin.sym} 420 -330 0 1 {name=p20 lab=vdd}

@@ -40,7 +40,10 @@ class Run:
     def includes(self):
         return [f'.include "{self.header}"', f'.include "{self.netlist}"', *(f'.include "{ROOT / level}"' for level in LEVELS)]
 
-    def simulate(self, name, circuit, control, options="method=gear reltol=1e-4"):
+    # rshunt gives the nodes that transmission gates leave floating a path to ground, which
+    # ngspice otherwise fails on at some comparator edges; 1e12 ohm is over 3000 times the
+    # highest resistance in the circuit (an OTA output)
+    def simulate(self, name, circuit, control, options="method=gear reltol=1e-4 rshunt=1e12"):
         """Writes NAME.sp, runs ngspice on it in the run folder and returns the log."""
         deck = self.folder / f"{name}.sp"
         lines = [f"diptune {name}", *self.includes(), f".option {options}", *circuit, ".control", *control, ".endc", ".end"]
