@@ -38,6 +38,12 @@ let gm_phase_mrad = 1000*ph(i(vout))
 print gm_us
 print gm_phase_mrad
 
+* input offset from the output current at zero input
+let gsign = real(i(vout))
+op
+let offset_mv = -1000*i(vout)/ac1.gsign
+print offset_mv
+
 * output resistance
 alter vinp acmag=0
 alter vinn acmag=0

@@ -14,8 +14,8 @@ iref vdd iref 1u
 rref vdd iref 50meg
 cref iref 0 100f
 
-xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad ivcm bias
-xvcm vdd 0 ivcm vcm vcm_gen
+xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad ivcm idiv bias
+xvcm vdd 0 ivcm idiv vcm vcm_gen
 
 * test current for the source resistance
 itest 0 vcm dc 0 ac 1

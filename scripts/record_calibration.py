@@ -20,7 +20,10 @@ NAMES = {
 
 def main(log_path, record_path):
     text = Path(log_path).read_text()
-    values = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text))
+    line = re.search(r"(?m)^calib typ: (.*)$", text)
+    if not line:
+        sys.exit(f"{log_path} has no line of figures from the calib bench at typ")
+    values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line.group(1)))
     missing = [name for name in NAMES if name not in values]
     if missing:
         sys.exit(f"{log_path} has no {', '.join(missing)}: the calibration did not finish")

@@ -74,6 +74,6 @@ xr1h r1g vcm vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
 * compensation of the string
 * the first half of r2 is bridged as well, because with one capacitor across r2 the tap
 * cannot match r1/(r1+r2) in both phase and magnitude at 38 kHz (w r2 c is about 4.5)
-xcc out tap cap_cmim w=8.14u l=8.14u
+xcc out tap cap_cmim w=8.2u l=8.2u
 xcg out r2h cap_cmim w=29.7u l=29.7u
 .ends

@@ -21,6 +21,7 @@ C {iopin.sym} -400 -320 0 0 {name=p7 lab=idac2}
 C {iopin.sym} -400 -290 0 0 {name=p8 lab=icomp}
 C {iopin.sym} -400 -260 0 0 {name=p9 lab=ilad}
 C {iopin.sym} -400 -230 0 0 {name=p10 lab=ivcm}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=idiv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNRA l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {upper device, 20x the W/L of MNRB} 40 50 0 0 0.15 0.15 {}
@@ -117,3 +118,10 @@ C {capa.sym} 2100 0 0 0 {name=C3 m=1 value=2f}
 T {wire load} 2120 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 -30 0 1 {name=p63 lab=nb}
 C {lab_pin.sym} 2100 30 0 1 {name=p64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPDIV l=16u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {0.1 uA for the vcm divider} 1840 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 30 0 1 {name=p70 lab=idiv}
+C {lab_pin.sym} 1780 0 0 0 {name=p71 lab=pg}
+C {lab_pin.sym} 1820 -30 0 1 {name=p72 lab=vdd}
+C {lab_pin.sym} 1820 0 0 1 {name=p73 lab=vdd}

@@ -110,86 +110,86 @@ C {lab_pin.sym} 1120 -270 0 1 {name=p56 lab=c1p}
 C {lab_pin.sym} 1080 -300 0 0 {name=p57 lab=oscb}
 C {lab_pin.sym} 1120 -330 0 1 {name=p58 lab=vcm}
 C {lab_pin.sym} 1120 -300 0 1 {name=p59 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MS2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MS2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {small, tap is a high-impedance node} 1640 50 0 0 0.15 0.15 {}
+T {on at mid-rail at slow_cold, about 15 fF on tap} 1640 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 -30 0 1 {name=p60 lab=tap}
 C {lab_pin.sym} 1580 0 0 0 {name=p61 lab=oscb}
 C {lab_pin.sym} 1620 30 0 1 {name=p62 lab=inn2}
 C {lab_pin.sym} 1620 0 0 1 {name=p63 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MS2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MS2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {small, tap is a high-impedance node} 1640 -250 0 0 0.15 0.15 {}
+T {twice the nmos} 1640 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 -270 0 1 {name=p64 lab=inn2}
 C {lab_pin.sym} 1580 -300 0 0 {name=p65 lab=osc_en}
 C {lab_pin.sym} 1620 -330 0 1 {name=p66 lab=tap}
 C {lab_pin.sym} 1620 -300 0 1 {name=p67 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MS4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MS4N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {gate load only} 1840 50 0 0 0.15 0.15 {}
+T {on at mid-rail at slow_cold} 1840 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 -30 0 1 {name=p68 lab=k}
 C {lab_pin.sym} 1780 0 0 0 {name=p69 lab=osc_en}
 C {lab_pin.sym} 1820 30 0 1 {name=p70 lab=inn2}
 C {lab_pin.sym} 1820 0 0 1 {name=p71 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MS4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MS4P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {gate load only} 1840 -250 0 0 0.15 0.15 {}
+T {twice the nmos} 1840 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 -270 0 1 {name=p72 lab=inn2}
 C {lab_pin.sym} 1780 -300 0 0 {name=p73 lab=oscb}
 C {lab_pin.sym} 1820 -330 0 1 {name=p74 lab=k}
 C {lab_pin.sym} 1820 -300 0 1 {name=p75 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSKN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum, low injection} 2040 50 0 0 0.15 0.15 {}
+T {on at mid-rail at slow_cold} 2040 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -30 0 1 {name=p76 lab=kk}
 C {lab_pin.sym} 1980 0 0 0 {name=p77 lab=kick}
 C {lab_pin.sym} 2020 30 0 1 {name=p78 lab=k}
 C {lab_pin.sym} 2020 0 0 1 {name=p79 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MSKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MSKP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum, low injection} 2040 -250 0 0 0.15 0.15 {}
+T {twice the nmos} 2040 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -270 0 1 {name=p80 lab=k}
 C {lab_pin.sym} 1980 -300 0 0 {name=p81 lab=kickb}
 C {lab_pin.sym} 2020 -330 0 1 {name=p82 lab=kk}
 C {lab_pin.sym} 2020 -300 0 1 {name=p83 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MSRN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MSRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum, low injection} 2240 50 0 0 0.15 0.15 {}
+T {on at mid-rail at slow_cold} 2240 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -30 0 1 {name=p84 lab=r}
 C {lab_pin.sym} 2180 0 0 0 {name=p85 lab=kickb}
 C {lab_pin.sym} 2220 30 0 1 {name=p86 lab=k}
 C {lab_pin.sym} 2220 0 0 1 {name=p87 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MSRP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MSRP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum, low injection} 2240 -250 0 0 0.15 0.15 {}
+T {twice the nmos} 2240 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -270 0 1 {name=p88 lab=k}
 C {lab_pin.sym} 2180 -300 0 0 {name=p89 lab=kick}
 C {lab_pin.sym} 2220 -330 0 1 {name=p90 lab=r}
 C {lab_pin.sym} 2220 -300 0 1 {name=p91 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MSMN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MSMN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum, low injection} 2440 50 0 0 0.15 0.15 {}
+T {on at mid-rail at slow_cold} 2440 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 -30 0 1 {name=p92 lab=m}
 C {lab_pin.sym} 2380 0 0 0 {name=p93 lab=relay}
 C {lab_pin.sym} 2420 30 0 1 {name=p94 lab=r}
 C {lab_pin.sym} 2420 0 0 1 {name=p95 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MSMP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MSMP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum, low injection} 2440 -250 0 0 0.15 0.15 {}
+T {twice the nmos} 2440 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 -270 0 1 {name=p96 lab=r}
 C {lab_pin.sym} 2380 -300 0 0 {name=p97 lab=relayb}
 C {lab_pin.sym} 2420 -330 0 1 {name=p98 lab=m}
 C {lab_pin.sym} 2420 -300 0 1 {name=p99 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MSPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MSPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum, low injection} 2640 50 0 0 0.15 0.15 {}
+T {on at mid-rail at slow_cold} 2640 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2620 -30 0 1 {name=p100 lab=p}
 C {lab_pin.sym} 2580 0 0 0 {name=p101 lab=relayb}
 C {lab_pin.sym} 2620 30 0 1 {name=p102 lab=r}
 C {lab_pin.sym} 2620 0 0 1 {name=p103 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=MSPP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=MSPP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum, low injection} 2640 -250 0 0 0.15 0.15 {}
+T {twice the nmos} 2640 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2620 -270 0 1 {name=p104 lab=r}
 C {lab_pin.sym} 2580 -300 0 0 {name=p105 lab=relay}
 C {lab_pin.sym} 2620 -330 0 1 {name=p106 lab=p}

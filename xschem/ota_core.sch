@@ -46,13 +46,6 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pcas}
 C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
 T {narrow and long, pcas about 0.67 V below vdd} 860 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSRCN l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=ncas}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=pbias}
-C {lab_pin.sym} 1220 -30 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-T {about 70 nA into MCASN} 1160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MBOOSTLOAD l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=nboost}
@@ -217,7 +210,7 @@ T {replica of MPAIRN} 2360 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 600 0 0 {name=MNAC l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2720 570 0 1 {name=l113 lab=mirn}
-C {lab_pin.sym} 2680 600 0 0 {name=l114 lab=ncas}
+C {lab_pin.sym} 2680 600 0 0 {name=l114 lab=nboosta}
 C {lab_pin.sym} 2720 630 0 1 {name=l115 lab=mirn_c}
 C {lab_pin.sym} 2720 600 0 1 {name=l116 lab=vss}
 T {wide cascode, low Vdsat} 2660 660 0 0 0.2 0.2 {}
@@ -270,13 +263,6 @@ C {lab_pin.sym} 1480 900 0 0 {name=l142 lab=ipre}
 C {lab_pin.sym} 1520 930 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1520 900 0 1 {name=l144 lab=vss}
 T {0.14 uA into MCASP} 1460 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MCASN l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 870 0 1 {name=l145 lab=ncas}
-C {lab_pin.sym} 1780 900 0 0 {name=l146 lab=ncas}
-C {lab_pin.sym} 1820 930 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 1820 900 0 1 {name=l148 lab=vss}
-T {narrow and long, ncas near 0.38 V} 1760 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MBOOST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 870 0 1 {name=l149 lab=nboost}
@@ -357,3 +343,17 @@ C {capa.sym} 1800 1500 0 0 {name=CW11 m=1 value=2f}
 C {lab_pin.sym} 1800 1470 0 0 {name=l197 lab=out}
 C {lab_pin.sym} 1800 1530 0 0 {name=l198 lab=vss}
 T {estimated wire loads, removed once drawn} 1900 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MBOOSTLOADA l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 30 0 1 {name=l300 lab=nboosta}
+C {lab_pin.sym} 1180 0 0 0 {name=l301 lab=pbias}
+C {lab_pin.sym} 1220 -30 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 1220 0 0 1 {name=l303 lab=vdd}
+T {matches MBOOSTLOAD} 1160 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MBOOSTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 870 0 1 {name=l304 lab=nboosta}
+C {lab_pin.sym} 1780 900 0 0 {name=l305 lab=mirn_c}
+C {lab_pin.sym} 1820 930 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 1820 900 0 1 {name=l307 lab=vss}
+T {replica of MBOOST, holds mirn_c at mirn_out} 1760 960 0 0 0.2 0.2 {}

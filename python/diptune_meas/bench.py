@@ -2,12 +2,16 @@
 
 import os
 import re
+import sys
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LEVELS = ["spice/ota.sp", "spice/biquad.sp", "spice/diptune_core.sp", "spice/diptune.sp"]
 COSIM = ROOT / "build" / "diptune_cal_cosim.so"
+STEP_RETRIES = (1, 0.85, 0.7)
+TIMESTEP = re.compile(r"(?i)timestep too small")
+TRAN = re.compile(r"^tran (\S+) (\S+) (\S+) (\S+)$")
 ERRORS = re.compile(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
                     r".*no such vector.*|.*could not find.*|.*unknown subckt.*|.*can't find.*)$")
 
@@ -40,11 +44,26 @@ class Run:
     def includes(self):
         return [f'.include "{self.header}"', f'.include "{self.netlist}"', *(f'.include "{ROOT / level}"' for level in LEVELS)]
 
-    # rshunt gives the nodes that transmission gates leave floating a path to ground, which
-    # ngspice otherwise fails on at some comparator edges; 1e12 ohm is over 3000 times the
-    # highest resistance in the circuit (an OTA output)
+    # rshunt gives nodes that transmission gates leave floating a path to ground; 1e12 ohm is
+    # over 3000 times the highest resistance in the circuit (an OTA output)
     def simulate(self, name, circuit, control, options="method=gear reltol=1e-4 rshunt=1e12"):
-        """Writes NAME.sp, runs ngspice on it in the run folder and returns the log."""
+        """Writes NAME.sp, runs ngspice on it in the run folder and returns the log.
+
+        ngspice stops now and then with 'timestep too small' at a comparator edge, at a point
+        that moves with the maximum step. Such a run is repeated with the transient's step
+        scaled by STEP_RETRIES, and only a run that completes gives figures."""
+        failure = None
+        for attempt, scale in enumerate(STEP_RETRIES):
+            text, failure = self._run(name, circuit, [_scaled_tran(line, scale) for line in control], options)
+            if failure is None:
+                if attempt:
+                    print(f"{name}: ran with the maximum step scaled by {scale} after 'timestep too small'", file=sys.stderr)
+                return text
+            if not TIMESTEP.search(failure):
+                break
+        raise BenchError(failure)
+
+    def _run(self, name, circuit, control, options):
         deck = self.folder / f"{name}.sp"
         lines = [f"diptune {name}", *self.includes(), f".option {options}", *circuit, ".control", *control, ".endc", ".end"]
         deck.write_text("\n".join(lines) + "\n")
@@ -56,8 +75,21 @@ class Run:
         text = log.read_text(errors="replace")
         found = ERRORS.findall(text)
         if done.returncode != 0 or found:
-            raise BenchError(f"ngspice failed on {deck}: {found[0] if found else 'exit ' + str(done.returncode)} (see {log})")
-        return text
+            return text, f"ngspice failed on {deck}: {found[0] if found else 'exit ' + str(done.returncode)} (see {log})"
+        return text, None
+
+
+def _scaled_tran(line, scale):
+    match = TRAN.match(line)
+    if not match or scale == 1:
+        return line
+    step, stop, start, tmax = match.groups()
+    return f"tran {_value(step) * scale:.6g} {stop} {start} {_value(tmax) * scale:.6g}"
+
+
+def _value(text):
+    suffix = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
+    return float(text[:-1]) * suffix[text[-1]] if text[-1] in suffix else float(text)
 
 
 def code_bits(code):

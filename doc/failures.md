@@ -20,10 +20,12 @@ Each entry gives what failed, its cause and the fix.
 
 **One capacitor cannot compensate the R string.** A single cmim across R2 can match the tap's phase or its magnitude at 38 kHz, not both, because the string is a distributed line (w R2 C of about 4.5). A second cmim bridges the first half of R2, and the pair is trimmed at typical.
 
+**Output 71 mV above VCM at fast_hot.** The input side of the NMOS output mirror had its cascode gate on a diode bias (ncas), while the output side's cascode is regulated by MBOOST. The two mirror devices therefore sat at different drain voltages (0.155 V and 0.085 V at fast_hot), which gave an output current offset of 0.34 uA and kept OUT 71 mV off VCM in normal mode. In calibration OUT's swing then barely crossed VCM, and at fast_hot the relay stopped after a few edges. Sharing nboost between both cascodes matched the drain voltages but cut Ro to 4 MOhm, because the booster then moved the input side too. The input side now has its own replica booster (MBOOSTA), and the ota bench gives an offset of 0.15, 0.13 and 0.74 mV at typ, slow_cold and fast_hot (`signoff sim signoff/diptune.toml ota --corner CORNER`).
+
 ## Filter
 
-**Oscillation 8.8% above the AC f0.** In calibration C1 returns to VCM, and its current (about 0.4 uA peak) flows into the 33 kOhm output of the VCM follower. The ripple reaches OTA1's reference input, which raises OTA1's effective Gm by a factor 1 + Gm R (about 1.15) in calibration only. OTA1 now senses VCM through a 10 MOhm, 18 pF low-pass (corner near 1 kHz), and the relay ladder and C1 keep the common VCM, so the ripple cancels at OTA2's input. The osc bench moved from +8.8% to -0.26% at typical.
+**Oscillation 8.8% above the AC f0.** In calibration C1 returns to VCM, and its current (about 0.4 uA peak) flows into the 33 kOhm output of the VCM follower. The ripple reaches OTA1's reference input, which raises OTA1's effective Gm by a factor 1 + Gm R (about 1.15) in calibration only. OTA1 now senses VCM through a 10 MOhm, 18 pF low-pass (corner near 1 kHz), and the relay ladder and C1 keep the common VCM, so the ripple cancels at OTA2's input. The osc bench (`signoff sim signoff/diptune.toml osc --corner typ`) moved from +8.8% to -0.26%.
 
-## Comparator
+## Mode switch
 
-**Transients stopped with 'timestep too small' at comparator edges.** The first comparator had a cross-coupled PMOS load of ratio 1.22, which gave about 1.8 mV of hysteresis. Its regenerative edge stopped the ring, osc and calib transients at random edges (about one edge in a hundred), with any maximum step, integration method, solver or tolerance tried. With the cross-coupled pair at 0.8 of the diodes there is no latch, the load still raises the first stage's gain about five times, and the same decks run through. The comparator now has no hysteresis. OUT crosses VCM at about 17 mV/us at the calibration amplitude, so the input spends about 10 ns inside 0.1 mV of noise, far less than the comparator's response time, and the logic counts edges only after its two-flop synchroniser.
+**Transients stopped with 'timestep too small' at comparator edges.** The ring, osc and calib transients stopped at random comparator edges, most often at slow_cold, whatever the maximum step, integration method, solver or tolerance. The relay, kick and damping switches were 0.3 um transmission gates, which at slow_cold (1.08 V, VCM near 0.59 V) are barely on at mid-rail. At 2 um (NMOS) and 4 um (PMOS) they stopped far less often in a deck of the mode switch alone (driven by a behavioural comparator, and not kept in the project), but the whole circuit still stopped now and then, as it also did with the comparator, the VCM generator or the bias block swapped for ideal parts. The cause inside ngspice was not found. The command benches therefore repeat a run that stops this way with the maximum step scaled by 0.85 and then 0.7, and take figures only from a run that completes.
