@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillation mode at code 32, then the restore: time for the ringing to fall by 40 dB."""
+"""Oscillation mode at code 32 started by the kick, then the restore: time for the ringing to fall by 40 dB."""
 
 import sys
 from pathlib import Path
@@ -24,8 +24,10 @@ def pulse(vdd, start, stop):
 
 def main():
     run = Run()
+    # the comparator stays off, so OUT rings from the kick alone; the restore after a real
+    # relay oscillation is the calib bench's ring_at_done
     mode = pulse(run.vdd, START, RESTORE)
-    circuit = core(run.vdd, code=32, osc_en=mode, comp_en=mode, kick=pulse(run.vdd, START, START + KICK))
+    circuit = core(run.vdd, code=32, osc_en=mode, comp_en="0", kick=pulse(run.vdd, START, START + KICK))
     stop = RESTORE + RECORD
     run.simulate("ring", circuit, [f"tran 0.2u {stop:.6g} 0 0.2u", "write ring.raw v(out) v(vcm)"])
     plot = rawfile.last(run.folder / "ring.raw", "Transient")

@@ -13,7 +13,7 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - Fix
      - Test or run
    * - R1
-     - The relay cannot start itself. A step of a (2.5 mV) on K rings OUT by a sqrt(C1/C2), about 2.6 mV, which never crosses the comparator's hysteresis, and ngspice adds no noise. Every calibration would end on the watchdog at code 32.
+     - The relay cannot start itself. A step of a (2.5 mV) on K rings OUT by a sqrt(C1/C2), about 2.6 mV, which stays inside the hysteresis and offsets the plan allowed, and ngspice adds no noise. Every calibration would end on the watchdog at code 32.
      - serious
      - The logic holds K on a kick level about 50 mV below VCM for the first 4 clock cycles of oscillation mode. Benches start from a settled operating point with no initial conditions.
      - osc bench from a quiet operating point (rows first_count and osc_error); logic test case with no comparator edge.
@@ -35,13 +35,13 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
    * - R5
      - With a fixed relay level the oscillation amplitude follows (32 + code), up to 0.26 V, and 1.2% of Gm compression per OTA at 173 mV would move the oscillation by -1.8%.
      - serious
-     - Relay level of about 1.25 mV so that the amplitude stays within 60 to 120 mV at every deciding code, and Gm compression of 0.3% or less at the largest calibration amplitude. The comparator has no hysteresis, so it adds no hysteresis lag (see the design failures).
+     - Relay level of about 1.25 mV so that the amplitude stays within 60 to 120 mV at every deciding code, and Gm compression of 0.3% or less at the largest calibration amplitude. The comparator has no hysteresis, so it adds no hysteresis lag (the datasheet gives the reason this is safe).
      - osc bench prints amplitude_mv, own row osc_amplitude; ota bench prints compression_pct, own row ota_compression at slow_cold; model rows at codes 0, 32 and 63 (model not built yet).
    * - R6
      - The watchdog covered only a calibration with no edge at all. One relay flip followed by silence left the logic waiting forever with the damping open.
      - serious
      - The watchdog restarts at every synchronised comparator edge and fires after 150 cycles without one. The first firing repeats the kick, the second or a total of 5 ms restores code 32 with cal_fault.
-     - logic test cases: no edge, one edge then silence, edges stopping mid-search.
+     - logic test cases: no edge, one edge then silence, edges stopping mid-search. With mismatch the OTA offset (sigma 46 mV) is far above the 8 mV of this case, and the osc bench's mismatch samples show the relay stopping; the watchdog then ends the calibration with cal_fault. Comparing OUT with a low-passed copy of itself is the open fix (row osc_error_mismatch, pending).
    * - R7
      - The calibrated-error budget left out DAC DNL. At fast_hot the 38 kHz code sits on the b4 carry, and 0.5 LSB of DNL brings the sum to 2.98%.
      - minor
@@ -66,7 +66,7 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - A 20 mV signal at 40 kHz on inp during calibration reaches OUT with the gain of K and captures the relay. At trial code 24 the count reads 200 against 210 and the code latches at least 3.4% low with no fault.
      - serious
      - While osc_en is high, mode_switch holds C1's input plate on VCM through a transmission gate and disconnects inp. OTA1 takes VCM through a low-pass, so C1's current on VCM does not change OTA1's Gm in calibration.
-     - calib bench runs with 20 mV at 40 kHz on the source during the whole calibration.
+     - calib bench adds 20 mV at 40 kHz to the source for as long as osc_en is high (rows calibration_transistors and latch_time_transistors).
    * - S2
      - Source resistance at inp adds a damping conductance Gm^2 Rs at OUT. At 5 kOhm the gain falls to 18.1 dB and the oscillation amplitude halves.
      - serious

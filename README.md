@@ -25,7 +25,23 @@ The filter is a two-OTA biquad with C1 from the input to node A and C2 from OUT 
 
 ## Results
 
-RESULTS
+Figures come from the schematic netlists (no layout is drawn yet) in the sign-off run of this commit, `signoff run signoff/diptune.toml`, which `make test` runs. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with resistors and capacitors at their matching extremes. Mismatch rows use fixed seeds at typ.
+
+| figure | specification | typ | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| calibrated f0 error, whole circuit | within 3% | +0.17% (code 29) | not run | not run | met at typ |
+| enable to latched code | 5 ms or less | 1.85 ms | not run | not run | met at typ |
+| gain at 38 kHz | 18.5 to 21.5 dB | 19.15 dB | 19.07 dB | 19.34 dB | met, and in 8 mismatch samples (19.32 to 19.74 dB) |
+| -3 dB bandwidth | 2.8 to 5.2 kHz | 4.05 kHz | 4.18 kHz | 4.05 kHz | met, and in 8 mismatch samples (3.67 to 4.43 kHz) |
+| f0 at code 0 | 34 kHz or less | 21.2 kHz | 20.0 kHz | 23.8 kHz | met |
+| f0 at code 63 | 43 kHz or more | 55.7 kHz | 51.6 kHz | 63.5 kHz | met |
+| HD3 at 20 mV in | -32 dBc or less | -74.8 dBc | -66.9 dBc | -75.7 dBc | met |
+| oscillation against AC f0, code 32 | within 1.5% | -0.20% | -0.06% | -0.39% | met; open with mismatch |
+| enable to first count | 1000 us or less | 451 us | 487 us | 397 us | met |
+| ring-down by 40 dB after the restore | 1000 us or less | 422 us | 374 us | 383 us | met |
+| supply current | 28 uA or less | 25.2 uA | | | met |
+
+The project's own rows from the design review: OTA Gm phase (-1.04, -0.82 and -1.70 mrad) and compression (0.002% at typ, -0.06% at slow_cold) are met, as are the oscillation amplitude (60 to 120 mV: 71.6, 69.1 and 82.5 mV), the ringing at cal_done (0.41 mV, limit 1 mV) and the rows repeated from a 50 ohm source. OTA output resistance (98 MOhm at fast_hot against 120) and the tap phase (2 mrad, met only at typ) are open, as are the mismatch run of the oscillation and every row of the model, the logic bench, the reset test and the flow, which are not built yet. `signoff/pending` lists each with its reason.
 
 ## Use
 
@@ -39,7 +55,7 @@ Every test (logic, measurement scripts, netlists) and the sign-off run on each c
 
 ## Requirements
 
-ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Python 3 with numpy, scipy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The sign-off tool `signoff` judges the design against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, with every unmet row and every part not built yet listed in `signoff/pending`.
+ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Python 3 with numpy, scipy and pytest (matplotlib for `make plots`), and the IHP SG13G2 PDK under `$PDK_ROOT`. The sign-off tool `signoff` judges the design against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, with every unmet row and every part not built yet listed in `signoff/pending`.
 
 ## Documents
 

@@ -34,6 +34,8 @@ OTA1 takes VCM through a 10 MOhm, 18 pF low-pass, so that no current on VCM reac
 
 A rising edge on `cal_en` starts a calibration. The logic sets the oscillation mode at code 32, which opens the damping path and connects OTA2's inverting input to the relay node K. C1 is switched from inp to VCM at the same time, so the input is disconnected from the filter and a signal on it cannot pull the oscillation. For the first 4 clock cycles K is held about 50 mV below VCM (the kick), which starts the oscillation. The comparator then compares OUT with VCM and sets K to VCM - a while OUT is high and VCM + a while it is low, a feedback in phase with OUT whose only loss is the R string.
 
+The comparator has no hysteresis. At the calibration amplitude OUT crosses VCM at about 17 mV/us, so the input passes through 0.1 mV of noise in about 6 ns, far less than the comparator's response of about 100 ns, and the logic counts edges only after its two-flop synchroniser.
+
 For each bit from b5 down, the logic discards 2 comparator periods and counts clock cycles over the next 8. A count above the target means the filter is slow, so the bit is kept. After b0 the logic compares the counts of the two codes that bracket the target, latches the nearer, and restores normal mode. `cal_done` rises 0.5 ms later, when the ring-down of the restore is below 1 mV.
 
 | case | code held | status |
@@ -48,7 +50,40 @@ The first 150-cycle silence repeats the kick. Reset leaves normal mode at code 3
 
 ## Characteristics
 
-CHARACTERISTICS
+The figures below come from the schematic netlists in the sign-off run (`signoff run signoff/diptune.toml`), except the VCM level and source resistance, which come from the vcm bench (`signoff sim signoff/diptune.toml vcm --corner typ`). The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF.
+
+| parameter | typ | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| f0 at code 0 | 21.2 | 20.0 | 23.8 | kHz |
+| f0 at code 63 | 55.7 | 51.6 | 63.5 | kHz |
+| code nearest 38.0 kHz | 30 | 35 | 21 | |
+| f0 at that code | 38.61 | 38.48 | 38.01 | kHz |
+| peak gain | 19.54 | 19.30 | 19.34 | dB |
+| gain at 38.0 kHz | 19.15 | 19.07 | 19.34 | dB |
+| -3 dB bandwidth | 4.05 | 4.18 | 4.05 | kHz |
+| HD3 at 20 mV peak in | -74.8 | -66.9 | -75.7 | dBc |
+| OUT peak at 20 mV in | 183 | 178 | 185 | mV |
+| oscillation amplitude at code 32 | 71.7 | 69.1 | 82.5 | mV |
+| oscillation against AC f0 at code 32 | -0.20 | -0.06 | -0.39 | % |
+| enable to end of first count window | 451 | 487 | 397 | us |
+| ring-down by 40 dB after a restore | 422 | 374 | 383 | us |
+| OTA Gm at code 26 | 4.57 | 4.67 | 4.66 | uS |
+| OTA Gm phase at 38 kHz | -1.04 | -0.82 | -1.70 | mrad |
+| OTA output resistance | 326 | 266 | 98 | MOhm |
+| OTA input offset, no mismatch | 0.15 | 0.13 | 0.74 | mV |
+| supply current, normal mode | 25.2 | | | uA |
+| VCM | 0.550 | | | V |
+| VCM source resistance at 38 kHz | 29 | | | kOhm |
+
+A full calibration on transistors at typ, with a 20 mV tone at 40 kHz on the source while the filter oscillates, latches code 29 (f0 of 38.07 kHz, +0.17%) 1.85 ms after `cal_en`, and `cal_done` follows at 2.35 ms with 0.41 mV of ringing left on OUT.
+
+With device mismatch the OTA's input offset has a sigma of about 46 mV, which moves OUT's DC by as much. The gain and bandwidth hold in every mismatch sample, but the calibration does not yet, because the comparator references VCM (see the design failures).
+
+The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw files of the ac bench and of `make calibrate`.
+
+![Response at codes 0 and 63 and at the code nearest 38 kHz, typ](response.png)
+
+![Full calibration at typ: OUT, the code and osc_en](calibration.png)
 
 ## Supply current
 

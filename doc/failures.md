@@ -29,3 +29,8 @@ Each entry gives what failed, its cause and the fix.
 ## Mode switch
 
 **Transients stopped with 'timestep too small' at comparator edges.** The ring, osc and calib transients stopped at random comparator edges, most often at slow_cold, whatever the maximum step, integration method, solver or tolerance. The relay, kick and damping switches were 0.3 um transmission gates, which at slow_cold (1.08 V, VCM near 0.59 V) are barely on at mid-rail. At 2 um (NMOS) and 4 um (PMOS) they stopped far less often in a deck of the mode switch alone (driven by a behavioural comparator, and not kept in the project), but the whole circuit still stopped now and then, as it also did with the comparator, the VCM generator or the bias block swapped for ideal parts. The cause inside ngspice was not found. The command benches therefore repeat a run that stops this way with the maximum step scaled by 0.85 and then 0.7, and take figures only from a run that completes.
+
+## Open
+
+**The relay stops in mismatch samples.** In the sign-off run's osc bench, two of four mismatch samples at typ never finish the first count window, and OUT sits about 86 mV below VCM in one of them. The OTA's input offset has a sigma of 46 mV with mismatch (`signoff sim signoff/diptune.toml ota --corner typ --samples 6`), mostly from the small output mirror devices (1.5 um by 1 um), which were kept small for the Gm phase. OTA1's offset moves OUT's DC by as much, and the comparator, which compares OUT with VCM, then sees the oscillation on one side only. The planned fix compares OUT with a low-passed copy of itself instead of VCM, which takes the offset out of the calibration without loading OUT. Until then the rows osc_error_mismatch and, through it, every mismatch calibration stay open.
+
