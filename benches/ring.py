@@ -29,7 +29,7 @@ def main():
     mode = pulse(run.vdd, START, RESTORE)
     circuit = core(run.vdd, code=32, osc_en=mode, comp_en="0", kick=pulse(run.vdd, START, START + KICK))
     stop = RESTORE + RECORD
-    run.simulate("ring", circuit, [f"tran 0.2u {stop:.6g} 0 0.2u", "write ring.raw v(out) v(vcm)"])
+    run.simulate("ring", circuit, [f"tran 0.2u {stop:.6g} 0 0.2u", "write ring.raw v(out)"])
     plot = rawfile.last(run.folder / "ring.raw", "Transient")
     time, out = plot["time"], plot["v(out)"]
 

@@ -44,9 +44,8 @@ class Run:
     def includes(self):
         return [f'.include "{self.header}"', f'.include "{self.netlist}"', *(f'.include "{ROOT / level}"' for level in LEVELS)]
 
-    # rshunt gives nodes that transmission gates leave floating a path to ground; 1e12 ohm is
-    # over 3000 times the highest resistance in the circuit (an OTA output)
-    def simulate(self, name, circuit, control, options="method=gear reltol=1e-4 rshunt=1e12"):
+    # the simulator options come with the header, from the configuration's [spice] options
+    def simulate(self, name, circuit, control):
         """Writes NAME.sp, runs ngspice on it in the run folder and returns the log.
 
         ngspice stops now and then with 'timestep too small' at a comparator edge, at a point
@@ -54,7 +53,7 @@ class Run:
         scaled by STEP_RETRIES, and only a run that completes gives figures."""
         failure = None
         for attempt, scale in enumerate(STEP_RETRIES):
-            text, failure = self._run(name, circuit, [_scaled_tran(line, scale) for line in control], options)
+            text, failure = self._run(name, circuit, [_scaled_tran(line, scale) for line in control])
             if failure is None:
                 if attempt:
                     print(f"{name}: ran with the maximum step scaled by {scale} after 'timestep too small'", file=sys.stderr)
@@ -63,9 +62,9 @@ class Run:
                 break
         raise BenchError(failure)
 
-    def _run(self, name, circuit, control, options):
+    def _run(self, name, circuit, control):
         deck = self.folder / f"{name}.sp"
-        lines = [f"diptune {name}", *self.includes(), f".option {options}", *circuit, ".control", *control, ".endc", ".end"]
+        lines = [f"diptune {name}", *self.includes(), *circuit, ".control", *control, ".endc", ".end"]
         deck.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{name}.log"
         for stale in self.folder.glob(f"{name}*.raw"):
