@@ -41,7 +41,7 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - The watchdog covered only a calibration with no edge at all. One relay flip followed by silence left the logic waiting forever with the damping open.
      - serious
      - The watchdog restarts at every synchronised comparator edge and fires after 150 cycles without one. The first firing repeats the kick, the second or a total of 5 ms restores code 32 with cal_fault.
-     - logic test cases: no edge, one edge then silence, edges stopping mid-search. With mismatch the OTA offset (sigma 46 mV) is far above the 8 mV of this case, and the osc bench's mismatch samples show the relay stopping; the watchdog then ends the calibration with cal_fault. Comparing OUT with a low-passed copy of itself is the open fix (row osc_error_mismatch, pending).
+     - logic test cases: no edge, one edge then silence, edges stopping mid-search. With mismatch the OTA offset (sigma 46 mV, ota bench with 6 mismatch samples) is far above the 8 mV of this case, and the osc bench's mismatch samples show the relay stopping; the watchdog then ends the calibration with cal_fault. Comparing OUT with a low-passed copy of itself is the open fix (row osc_error_mismatch, pending).
    * - R7
      - The calibrated-error budget left out DAC DNL. At fast_hot the 38 kHz code sits on the b4 carry, and 0.5 LSB of DNL brings the sum to 2.98%.
      - minor

@@ -5,7 +5,7 @@ xota1 vdd vss vref out a ipre1 idac1 b5 b4 b3 b2 b1 b0 ota
 xota2 vdd vss a inn2 out ipre2 idac2 b5 b4 b3 b2 b1 b0 ota
 
 * quiet reference for ota1
-* in calibration c1 returns to vcm, and its current on the 33 kohm of vcm would raise ota1's gm
+* in calibration c1 returns to vcm, and its current on the 30 kohm of vcm would raise ota1's gm
 * by gm*r (about 15%), so ota1 senses vcm through a 1 khz low-pass
 xrqa vcm rqa vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqb rqa rqb vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
@@ -72,6 +72,7 @@ xr1g r1f r1g vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
 xr1h r1g vcm vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
 
 * compensation of the string
+* both capacitors are trimmed at typ for the tap phase
 * the first half of r2 is bridged as well, because with one capacitor across r2 the tap
 * cannot match r1/(r1+r2) in both phase and magnitude at 38 kHz (w r2 c is about 4.5)
 xcc out tap cap_cmim w=8.2u l=8.2u

@@ -34,7 +34,7 @@ OTA1 takes VCM through a 10 MOhm, 18 pF low-pass, so that no current on VCM reac
 
 A rising edge on `cal_en` starts a calibration. The logic sets the oscillation mode at code 32, which opens the damping path and connects OTA2's inverting input to the relay node K. C1 is switched from inp to VCM at the same time, so the input is disconnected from the filter and a signal on it cannot pull the oscillation. For the first 4 clock cycles K is held about 50 mV below VCM (the kick), which starts the oscillation. The comparator then compares OUT with VCM and sets K to VCM - a while OUT is high and VCM + a while it is low, a feedback in phase with OUT whose only loss is the R string.
 
-The comparator has no hysteresis. At the calibration amplitude OUT crosses VCM at about 17 mV/us, so the input passes through 0.1 mV of noise in about 6 ns, far less than the comparator's response of about 100 ns, and the logic counts edges only after its two-flop synchroniser.
+The comparator has no hysteresis. At the calibration amplitude (72 mV at typ in the osc bench) OUT crosses VCM at 2 pi f A, about 17 mV/us, so the input passes through 0.1 mV of noise in about 6 ns, far less than the comparator's delay of 107 ns (comparator bench at typ), and the logic counts edges only after its two-flop synchroniser.
 
 For each bit from b5 down, the logic discards 2 comparator periods and counts clock cycles over the next 8. A count above the target means the filter is slow, so the bit is kept. After b0 the logic compares the counts of the two codes that bracket the target, latches the nearer, and restores normal mode. `cal_done` rises 0.5 ms later, when the ring-down of the restore is below 1 mV.
 
@@ -77,7 +77,7 @@ The figures below come from the schematic netlists in the sign-off run (`signoff
 
 A full calibration on transistors at typ, with a 20 mV tone at 40 kHz on the source while the filter oscillates, latches code 29 (f0 of 38.07 kHz, +0.17%) 1.85 ms after `cal_en`, and `cal_done` follows at 2.35 ms with 0.41 mV of ringing left on OUT.
 
-With device mismatch the OTA's input offset has a sigma of about 46 mV, which moves OUT's DC by as much. The gain and bandwidth hold in every mismatch sample, but the calibration does not yet, because the comparator references VCM (see the design failures).
+With device mismatch the OTA's input offset has a sigma of about 46 mV (ota bench with 6 mismatch samples at typ), which moves OUT's DC by as much. The gain and bandwidth hold in every mismatch sample, but the calibration does not yet, because the comparator references VCM (see the design failures).
 
 The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw files of the ac bench and of `make calibrate`.
 
@@ -87,4 +87,4 @@ The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw
 
 ## Supply current
 
-The two OTAs take about 10.9 uA each. The bias block, the VCM follower and the reference branch take the rest. The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply.
+The two OTAs take most of the 25.2 uA of the sign-off run's idd bench. The bias block, the VCM follower and its divider, and the reference branch take the rest. The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply.
