@@ -192,11 +192,3 @@ def test_raw_missing_vector(tmp_path):
     binary, _ = ngspice_raw(tmp_path)
     with pytest.raises(KeyError):
         rawfile.last(binary, "AC")["v(nowhere)"]
-
-
-def test_scaled_tran_keeps_stop_and_scales_steps():
-    from diptune_meas.bench import _scaled_tran
-
-    assert _scaled_tran("tran 0.2u 0.0015 0 0.2u", 1) == "tran 0.2u 0.0015 0 0.2u"
-    assert _scaled_tran("tran 0.2u 0.0015 0 0.2u", 0.5) == "tran 1e-07 0.0015 0 1e-07"
-    assert _scaled_tran("ac dec 100 8k 200k", 0.5) == "ac dec 100 8k 200k"

@@ -125,3 +125,7 @@ C {lab_pin.sym} 1820 30 0 1 {name=p70 lab=idiv}
 C {lab_pin.sym} 1780 0 0 0 {name=p71 lab=pg}
 C {lab_pin.sym} 1820 -30 0 1 {name=p72 lab=vdd}
 C {lab_pin.sym} 1820 0 0 1 {name=p73 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2400 -300 0 0 {name=CPG model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {about 1 pF, keeps switching in the calibration blocks off the shared gate} 2420 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2400 -330 0 1 {name=p80 lab=pg}
+C {lab_pin.sym} 2400 -270 0 1 {name=p81 lab=vdd}

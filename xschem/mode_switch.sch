@@ -374,3 +374,11 @@ C {capa.sym} 3400 450 0 0 {name=C6 m=1 value=5f}
 T {wire load} 3420 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3400 420 0 1 {name=p248 lab=oscp}
 C {lab_pin.sym} 3400 480 0 1 {name=p249 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3700 150 0 0 {name=CNL model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {about 0.5 pF, holds the ladder mirror gate against relay kick-back} 3720 200 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3700 120 0 1 {name=p300 lab=nl}
+C {lab_pin.sym} 3700 180 0 1 {name=p301 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3700 300 0 0 {name=CPD model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {about 0.5 pF, the same for the top source} 3720 350 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3700 270 0 1 {name=p302 lab=pd}
+C {lab_pin.sym} 3700 330 0 1 {name=p303 lab=vdd}

@@ -9,9 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LEVELS = ["spice/ota.sp", "spice/biquad.sp", "spice/diptune_core.sp", "spice/diptune.sp"]
 COSIM = ROOT / "build" / "diptune_cal_cosim.so"
-STEP_RETRIES = (1, 0.85, 0.7)
-TIMESTEP = re.compile(r"(?i)timestep too small")
-TRAN = re.compile(r"^tran (\S+) (\S+) (\S+) (\S+)$")
+STDCELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 ERRORS = re.compile(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
                     r".*no such vector.*|.*could not find.*|.*unknown subckt.*|.*can't find.*)$")
 
@@ -42,25 +40,19 @@ class Run:
                 raise BenchError(f"{path} is missing")
 
     def includes(self):
-        return [f'.include "{self.header}"', f'.include "{self.netlist}"', *(f'.include "{ROOT / level}"' for level in LEVELS)]
+        cells = Path(os.environ.get("PDK_ROOT", "")) / STDCELLS
+        if not cells.is_file():
+            raise BenchError(f"{cells} is missing (PDK_ROOT not set?)")
+        return [f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{cells}"',
+                *(f'.include "{ROOT / level}"' for level in LEVELS)]
 
     # the simulator options come with the header, from the configuration's [spice] options
     def simulate(self, name, circuit, control):
-        """Writes NAME.sp, runs ngspice on it in the run folder and returns the log.
-
-        ngspice stops now and then with 'timestep too small' at a comparator edge, at a point
-        that moves with the maximum step. Such a run is repeated with the transient's step
-        scaled by STEP_RETRIES, and only a run that completes gives figures."""
-        failure = None
-        for attempt, scale in enumerate(STEP_RETRIES):
-            text, failure = self._run(name, circuit, [_scaled_tran(line, scale) for line in control])
-            if failure is None:
-                if attempt:
-                    print(f"{name}: ran with the maximum step scaled by {scale} after 'timestep too small'", file=sys.stderr)
-                return text
-            if not TIMESTEP.search(failure):
-                break
-        raise BenchError(failure)
+        """Writes NAME.sp, runs ngspice on it in the run folder and returns the log."""
+        text, failure = self._run(name, circuit, control)
+        if failure is not None:
+            raise BenchError(failure)
+        return text
 
     def _run(self, name, circuit, control):
         deck = self.folder / f"{name}.sp"
@@ -76,19 +68,6 @@ class Run:
         if done.returncode != 0 or found:
             return text, f"ngspice failed on {deck}: {found[0] if found else 'exit ' + str(done.returncode)} (see {log})"
         return text, None
-
-
-def _scaled_tran(line, scale):
-    match = TRAN.match(line)
-    if not match or scale == 1:
-        return line
-    step, stop, start, tmax = match.groups()
-    return f"tran {_value(step) * scale:.6g} {stop} {start} {_value(tmax) * scale:.6g}"
-
-
-def _value(text):
-    suffix = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
-    return float(text[:-1]) * suffix[text[-1]] if text[-1] in suffix else float(text)
 
 
 def code_bits(code):

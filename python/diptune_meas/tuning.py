@@ -25,8 +25,11 @@ def sweep(run, name, codes, points_per_decade=100):
     return {code: (plot["frequency"].real, plot["v(out)"], plot[TAP]) for code, plot in zip(codes, plots)}
 
 
-def search(run, target):
-    """f0 at codes 0 and 63, the code whose f0 is nearest the target, its fit and its response."""
+def search(run, target, widen=6):
+    """f0 at codes 0 and 63, the code whose f0 is nearest the target, its fit and its response.
+
+    The guess from codes 0 and 63 misses when Gm bows with the code, so the trial codes are
+    extended one at a time towards the target until the target lies between two of them."""
     ends = sweep(run, "ac_ends", [0, 63])
     f0 = {code: acfit.fit(frequency, out)["f0"] for code, (frequency, out, _) in ends.items()}
     step = (f0[63] - f0[0]) / 63
@@ -34,6 +37,19 @@ def search(run, target):
     codes = sorted({min(63, max(0, code)) for code in (guess - 1, guess, guess + 1)})
     near = sweep(run, "ac_near", codes, 400)
     fits = {code: acfit.fit(frequency, out) for code, (frequency, out, _) in near.items()}
+    for extra in range(widen + 1):
+        low, high = codes[0], codes[-1]
+        if fits[low]["f0"] > target and low > 0:
+            code = low - 1
+        elif fits[high]["f0"] < target and high < 63:
+            code = high + 1
+        else:
+            break
+        if extra == widen:
+            raise BenchError(f"no two codes within {widen} of the first guess bracket {target:g} Hz")
+        near.update(sweep(run, f"ac_near{extra + 1}", [code], 400))
+        fits[code] = acfit.fit(*near[code][:2])
+        codes = sorted(codes + [code])
     chosen = codes[acfit.nearest([fits[code]["f0"] for code in codes], target)]
     return f0, chosen, fits[chosen], near[chosen]
 

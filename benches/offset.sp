@@ -1,0 +1,51 @@
+diptune output and node a against vcm in normal mode
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/xschem/ota_core.spice
+.include ../build/xschem/dac_switch.spice
+.include ../build/xschem/dac_array.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/mode_switch.spice
+.include ../build/xschem/vcm_gen.spice
+.include ../build/xschem/bias.spice
+.include ../spice/ota.sp
+.include ../spice/biquad.sp
+.include ../spice/diptune_core.sp
+
+.param vdd=1.2
+.option method=gear reltol=1e-4 rshunt=1e12
+
+vvdd vdd 0 {vdd}
+
+* reference current, with the output resistance of a cascoded source
+iiref 0 iref dc 1u
+rref iref 0 100meg
+cref iref 0 0.5p
+
+* quiet input, reset code 32, normal mode
+vsrc src 0 dc 0.6
+rsrc src inp 1k
+cload out 0 1p
+ccomp comp_out 0 5f
+vosc osc_en 0 0
+vkick kick 0 0
+vcompen comp_en 0 0
+vb5 b5 0 {vdd}
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+xdut vdd 0 iref inp out vcm osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptune_core
+
+* a short transient from the operating point, so that a failed operating point cannot pass unseen
+.tran 1u 40u
+.meas tran vout avg v(out) from=20u to=40u
+.meas tran va avg v(xdut.xfilter.a) from=20u to=40u
+.meas tran vref avg v(vcm) from=20u to=40u
+.meas tran out_offset_mv param='(vout-vref)*1e3'
+.meas tran a_offset_mv param='(va-vref)*1e3'
+.meas tran vcm_v param='vref'
+.end
