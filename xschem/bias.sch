@@ -101,7 +101,7 @@ C {lab_pin.sym} 1620 -330 0 1 {name=p53 lab=vdd}
 C {lab_pin.sym} 1620 -300 0 1 {name=p54 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MPVCM l=16u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {1 uA, same as MPR} 1840 -250 0 0 0.15 0.15 {}
+T {1 uA for the vcm output stage, same as MPR} 1840 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 -270 0 1 {name=p55 lab=ivcm}
 C {lab_pin.sym} 1780 -300 0 0 {name=p56 lab=pg}
 C {lab_pin.sym} 1820 -330 0 1 {name=p57 lab=vdd}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 2100 -30 0 1 {name=p63 lab=nb}
 C {lab_pin.sym} 2100 30 0 1 {name=p64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPDIV l=16u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.1 uA for the vcm divider} 1840 50 0 0 0.15 0.15 {}
+T {0.1 uA, tail of the vcm amplifier} 1840 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 30 0 1 {name=p70 lab=idiv}
 C {lab_pin.sym} 1780 0 0 0 {name=p71 lab=pg}
 C {lab_pin.sym} 1820 -30 0 1 {name=p72 lab=vdd}
