@@ -3,7 +3,7 @@ export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := ota_core dac_switch dac_array comparator mode_switch vcm_gen bias
+LEAVES := ota_core dac_switch dac_array comparator mode_switch vcm_gen bias servo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
