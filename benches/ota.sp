@@ -8,12 +8,12 @@ ota testbench, one transconductor at code 26 with its output held at vcm
 .include ../spice/ota.sp
 .option method=gear reltol=1e-4 noinit
 
-.param vdd=1.2
+* vdd comes from the corner, so the deck must not set it again
 .param vcm=0.55 fsig=38k vpeak=0.02
 
 vvdd vdd 0 {vdd}
 ipre vdd ipre 0.5u
-idac vdd idac 0.136u
+idac vdd idac 0.075u
 vinp inp 0 dc {vcm} ac 0.5 sin({vcm} {vpeak/2} {fsig})
 vinn inn 0 dc {vcm} ac 0.5 180 sin({vcm} {-vpeak/2} {fsig})
 vout out 0 dc {vcm} ac 0
@@ -29,7 +29,7 @@ vb0 b0 0 0
 xdut vdd 0 inp inn out ipre idac b5 b4 b3 b2 b1 b0 ota
 
 .control
-save i(vout)
+save i(vout) i(vvdd) v(vdd)
 
 * transconductance and its excess phase
 ac lin 1 38k 38k
@@ -38,11 +38,15 @@ let gm_phase_mrad = 1000*ph(i(vout))
 print gm_us
 print gm_phase_mrad
 
-* input offset from the output current at zero input
+* input offset and supply at zero input, ipre and idac included
 let gsign = real(i(vout))
 op
 let offset_mv = -1000*i(vout)/ac1.gsign
+let idd_ua = -1e6*i(vvdd)
+let vsupply = v(vdd)
+set vsupply = "$&vsupply"
 print offset_mv
+print idd_ua
 
 * output resistance
 alter vinp acmag=0
@@ -51,6 +55,116 @@ alter vout acmag=1
 ac lin 1 38k 38k
 let ro_mohm = -1e-6/real(i(vout))
 print ro_mohm
+
+* tuning ends, codes 0 and 63
+alter vinp acmag=0.5
+alter vinn acmag=0.5
+alter vout acmag=0
+alter vb4 dc=0
+alter vb3 dc=0
+alter vb1 dc=0
+ac lin 1 38k 38k
+let gm_code0_us = abs(i(vout))*1e6
+print gm_code0_us
+alter vb5 dc=$vsupply
+alter vb4 dc=$vsupply
+alter vb3 dc=$vsupply
+alter vb2 dc=$vsupply
+alter vb1 dc=$vsupply
+alter vb0 dc=$vsupply
+ac lin 1 38k 38k
+let gm_code63_us = abs(i(vout))*1e6
+print gm_code63_us
+alter vb5 dc=0
+alter vb2 dc=0
+alter vb0 dc=0
+alter vb4 dc=$vsupply
+alter vb3 dc=$vsupply
+alter vb1 dc=$vsupply
+
+* output window and input common-mode range: the span around vcm on a 25 mV grid where ro stays
+* above half and gm within 1 % of their values at vcm
+destroy all
+let sweep = 0
+while sweep < 2
+  set sweep = "$&sweep"
+  destroy all
+  let started = 0
+  let ended = 0
+  let low = 0
+  let high = 0
+  let k = -1
+  while k < 39
+    let level = 0.15 + 0.025*k
+    if k < 0
+      let level = 0.55
+    end
+    if $sweep = 0
+      alter vout dc = level
+    else
+      alter vinp dc = level
+      alter vinn dc = level
+    end
+    alter vinp acmag=0.5
+    alter vinn acmag=0.5
+    alter vout acmag=0
+    ac lin 1 38k 38k
+    let g = abs(i(vout))
+    set gnow = "$&g"
+    alter vinp acmag=0
+    alter vinn acmag=0
+    alter vout acmag=1
+    ac lin 1 38k 38k
+    let r = -1/real(i(vout))
+    set rnow = "$&r"
+    destroy all
+    if k < 0
+      let g0 = $gnow
+      let r0 = $rnow
+    else
+      let good = 0
+      if abs($gnow/g0 - 1) < 0.01
+        if $rnow > r0/2
+          let good = 1
+        end
+      end
+      if good > 0
+        if started = 0
+          let low = level
+          let started = 1
+        end
+        if ended = 0
+          let high = level
+        end
+      else
+        if level < 0.55
+          let started = 0
+        else
+          let ended = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if $sweep = 0
+    let out_low_v = low
+    let out_high_v = high
+    print out_low_v
+    print out_high_v
+    alter vout dc = 0.55
+  else
+    let cm_low_v = low
+    let cm_high_v = high
+    print cm_low_v
+    print cm_high_v
+    alter vinp dc = 0.55
+    alter vinn dc = 0.55
+  end
+  let sweep = $sweep + 1
+end
+alter vinp acmag=0.5
+alter vinn acmag=0.5
+alter vout acmag=0
 
 * fundamental over two periods after the first, small and large input
 tran 52.63n 78.95u 26.316u

@@ -71,16 +71,16 @@ C {lab_pin.sym} 820 -270 0 1 {name=p35 lab=ipre2}
 C {lab_pin.sym} 780 -300 0 0 {name=p36 lab=pg}
 C {lab_pin.sym} 820 -330 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 820 -300 0 1 {name=p38 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPDAC1 l=16u w=0.93u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3162p ad=0.3162p ps=2.54u pd=2.54u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPDAC1 l=16u w=0.465u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.1581p ad=0.1581p ps=1.61u pd=1.61u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.136 uA, four dac units} 1040 -250 0 0 0.15 0.15 {}
+T {0.075 uA, four dac units} 1040 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 -270 0 1 {name=p39 lab=idac1}
 C {lab_pin.sym} 980 -300 0 0 {name=p40 lab=pg}
 C {lab_pin.sym} 1020 -330 0 1 {name=p41 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=p42 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPDAC2 l=16u w=0.93u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3162p ad=0.3162p ps=2.54u pd=2.54u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPDAC2 l=16u w=0.465u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.1581p ad=0.1581p ps=1.61u pd=1.61u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.136 uA, four dac units} 1240 -250 0 0 0.15 0.15 {}
+T {0.075 uA, four dac units} 1240 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -270 0 1 {name=p43 lab=idac2}
 C {lab_pin.sym} 1180 -300 0 0 {name=p44 lab=pg}
 C {lab_pin.sym} 1220 -330 0 1 {name=p45 lab=vdd}
