@@ -45,7 +45,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l13 lab=pcas}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pcas}
 C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
-T {narrow and long, mirror outputs sit 0.15 V below vdd} 860 60 0 0 0.2 0.2 {}
+T {narrow and long, mirror outputs about 0.13 V below vdd} 860 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MBOOSTLOADA l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=nboosta}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 3320 570 0 1 {name=l113 lab=nsh}
 C {lab_pin.sym} 3280 600 0 0 {name=l114 lab=nsh}
 C {lab_pin.sym} 3320 630 0 1 {name=l115 lab=mirn_out}
 C {lab_pin.sym} 3320 600 0 1 {name=l116 lab=vss}
-T {level shift, MNO drain at about 0.14 V at every corner} 3260 660 0 0 0.2 0.2 {}
+T {level shift, MNO drain at 0.13 to 0.14 V at every corner} 3260 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=MLSA l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3620 570 0 1 {name=l117 lab=nsha}
@@ -262,14 +262,14 @@ C {lab_pin.sym} 1220 870 0 1 {name=l137 lab=pbias}
 C {lab_pin.sym} 1180 900 0 0 {name=l138 lab=ipre}
 C {lab_pin.sym} 1220 930 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1220 900 0 1 {name=l140 lab=vss}
-T {0.17 uA into MPBIAS} 1160 960 0 0 0.2 0.2 {}
+T {0.19 uA into MPBIAS} 1160 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MSINKC l=12u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.374p ad=0.374p ps=2.88u pd=2.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 870 0 1 {name=l141 lab=pcas}
 C {lab_pin.sym} 1480 900 0 0 {name=l142 lab=ipre}
 C {lab_pin.sym} 1520 930 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1520 900 0 1 {name=l144 lab=vss}
-T {0.11 uA into MCASP} 1460 960 0 0 0.2 0.2 {}
+T {0.13 uA into MCASP} 1460 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MBOOSTA l=5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 870 0 1 {name=l145 lab=nboosta}
