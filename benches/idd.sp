@@ -9,11 +9,11 @@ diptune supply current in normal mode
 .include ../build/xschem/mode_switch.spice
 .include ../build/xschem/vcm_gen.spice
 .include ../build/xschem/bias.spice
+.include ../build/xschem/servo.spice
 .include ../spice/ota.sp
 .include ../spice/biquad.sp
 .include ../spice/diptune_core.sp
 
-.param vdd=1.2
 .option method=gear reltol=1e-4 rshunt=1e12
 
 vvdd vdd 0 {vdd}

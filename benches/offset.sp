@@ -1,4 +1,4 @@
-diptune output and node a against vcm in normal mode
+diptune output and node a against the mid-rail level in normal mode
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -9,11 +9,11 @@ diptune output and node a against vcm in normal mode
 .include ../build/xschem/mode_switch.spice
 .include ../build/xschem/vcm_gen.spice
 .include ../build/xschem/bias.spice
+.include ../build/xschem/servo.spice
 .include ../spice/ota.sp
 .include ../spice/biquad.sp
 .include ../spice/diptune_core.sp
 
-.param vdd=1.2
 .option method=gear reltol=1e-4 rshunt=1e12
 
 vvdd vdd 0 {vdd}
@@ -44,8 +44,10 @@ xdut vdd 0 iref inp out vcm osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptu
 .tran 1u 40u
 .meas tran vout avg v(out) from=20u to=40u
 .meas tran va avg v(xdut.xfilter.a) from=20u to=40u
-.meas tran vref avg v(vcm) from=20u to=40u
-.meas tran out_offset_mv param='(vout-vref)*1e3'
-.meas tran a_offset_mv param='(va-vref)*1e3'
-.meas tran vcm_v param='vref'
+.meas tran vmid avg v(xdut.mid) from=20u to=40u
+.meas tran vvcm avg v(vcm) from=20u to=40u
+.meas tran out_offset_mv param='(vout-vmid)*1e3'
+.meas tran a_offset_mv param='(va-vmid)*1e3'
+.meas tran vcm_shift_mv param='(vvcm-vmid)*1e3'
+.meas tran mid_v param='vmid'
 .end

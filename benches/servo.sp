@@ -5,7 +5,6 @@ servo testbench, one integrating transconductor with its output held at mid-rail
 .include ../build/xschem/servo.spice
 .option method=gear reltol=1e-4
 
-.param vdd=1.2
 .param vcm=0.55 vnull=0 vsig=0 fsig=38k
 
 vvdd vdd 0 {vdd}

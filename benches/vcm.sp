@@ -5,8 +5,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
-.param vdd=1.2
-
 * supply and reference current rise together from zero in 10 us
 vvdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
@@ -15,8 +13,9 @@ iref vdd iref dc 1u pwl(0 0 10u 1u)
 rref vdd iref 50meg
 cref iref 0 100f
 
-xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad ivcm idiv bias
-xvcm vdd ret ivcm idiv vcm vcm_gen
+xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad vcm idiv bias
+* set tied to mid, as a buffer of the divider alone
+xvcm vdd ret mid mid idiv vcm vcm_gen
 vret ret 0 0
 
 * filter load on vcm
@@ -36,9 +35,9 @@ op
 let vcm_v = v(vcm)
 print vcm_v
 
-* provisional ota window, 0.30 V to vdd - 0.28 V
-let vcm_centre_mv = (v(vcm) - (v(vdd) + 0.30 - 0.28) / 2) * 1e3
-print vcm_centre_mv
+* against 0.46 vdd, where the ota's output window and input range overlap
+let vcm_error_mv = (v(vcm) - 0.46 * v(vdd)) * 1e3
+print vcm_error_mv
 
 ac lin 1 38k 38k
 let rout_kohm = mag(v(vcm)) / 1e3

@@ -1,13 +1,16 @@
-.subckt biquad vdd vss inp out vcm osc_en kick relay ipre1 idac1 ipre2 idac2 ilad b5 b4 b3 b2 b1 b0
+.subckt biquad vdd vss inp out vcm mid osc_en kick relay ipre1 idac1 ipre2 idac2 ilad iserv1 iserv2 seta b5 b4 b3 b2 b1 b0
 
 * integrators
 xota1 vdd vss vref out a ipre1 idac1 b5 b4 b3 b2 b1 b0 ota
 xota2 vdd vss a inn2 out ipre2 idac2 b5 b4 b3 b2 b1 b0 ota
 
-* quiet reference for ota1
-* in calibration c1 returns to vcm, and its current on the 30 kohm of vcm would raise ota1's gm
-* by gm*r (about 15%), so ota1 senses vcm through a 1 khz low-pass
-xrqa vcm rqa vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+* dc servos
+* out is held on mid through ota1's reference, and node a through vcm, which sets the tap and
+* the relay ladder; each loop crosses unity near 100 hz, and the low-pass on ota1's reference
+* keeps its 38 khz ripple off ota1
+xservo1 vdd vss mid out iserv1 sout servo
+xservo2 vdd vss mid a iserv2 seta servo
+xrqa sout rqa vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqb rqa rqb vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqc rqb rqc vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqd rqc rqd vss rppd w=0.5e-6 l=1305e-6 m=1 b=0

@@ -1,8 +1,27 @@
 * diptune analog core: filter, comparator, bias and mid-rail reference
 
 .subckt diptune_core vdd vss iref inp out vcm osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0
-xbias vdd vss iref ipre1 idac1 ipre2 idac2 icomp ilad ivcm idiv bias
-xvcm vdd vss ivcm idiv vcm vcm_gen
-xfilter vdd vss inp out vcm osc_en kick comp_out ipre1 idac1 ipre2 idac2 ilad b5 b4 b3 b2 b1 b0 biquad
+xbias vdd vss iref ipre1 idac1 ipre2 idac2 icomp ilad vcm idiv iserv1 iserv2 bias
+xvcm vdd vss set mid idiv vcm vcm_gen
+
+* node a servo into the vcm amplifier, through a low-pass that keeps 38 khz out of vcm
+xrsa seta rsa vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsb rsa rsb vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsc rsb rsc vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsd rsc rsd vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrse rsd rse vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsf rse rsf vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsg rsf rsg vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsh rsg rsh vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsi rsh rsi vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsj rsi rsj vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsk rsj rsk vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsl rsk rsl vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsm rsl rsm vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsn rsm rsn vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrso rsn rso vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xrsp rso set vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
+xcs set vss cap_cmim w=54.7u l=54.7u
+xfilter vdd vss inp out vcm mid osc_en kick comp_out ipre1 idac1 ipre2 idac2 ilad iserv1 iserv2 seta b5 b4 b3 b2 b1 b0 biquad
 xcomp vdd vss out vcm comp_en icomp comp_out comparator
 .ends diptune_core

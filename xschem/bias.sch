@@ -22,6 +22,8 @@ C {iopin.sym} -400 -290 0 0 {name=p8 lab=icomp}
 C {iopin.sym} -400 -260 0 0 {name=p9 lab=ilad}
 C {iopin.sym} -400 -230 0 0 {name=p10 lab=ivcm}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=idiv}
+C {iopin.sym} -400 -170 0 0 {name=p90 lab=iserv1}
+C {iopin.sym} -400 -140 0 0 {name=p91 lab=iserv2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNRA l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {upper device, 20x the W/L of MNRB} 40 50 0 0 0.15 0.15 {}
@@ -129,3 +131,17 @@ C {sg13g2_pr/cap_cmim.sym} 2400 -300 0 0 {name=CPG model=cap_cmim w=26u l=26u m=
 T {about 1 pF, keeps switching in the calibration blocks off the shared gate} 2420 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2400 -330 0 1 {name=p80 lab=pg}
 C {lab_pin.sym} 2400 -270 0 1 {name=p81 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MPSERV1 l=64u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {20 nA for the out servo, long so that narrow-width spread stays small} 2740 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2720 30 0 1 {name=p82 lab=iserv1}
+C {lab_pin.sym} 2680 0 0 0 {name=p83 lab=pg}
+C {lab_pin.sym} 2720 -30 0 1 {name=p84 lab=vdd}
+C {lab_pin.sym} 2720 0 0 1 {name=p85 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPSERV2 l=64u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {20 nA for the node a servo} 3040 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3020 30 0 1 {name=p86 lab=iserv2}
+C {lab_pin.sym} 2980 0 0 0 {name=p87 lab=pg}
+C {lab_pin.sym} 3020 -30 0 1 {name=p88 lab=vdd}
+C {lab_pin.sym} 3020 0 0 1 {name=p89 lab=vdd}

@@ -5,21 +5,22 @@ V {}
 S {}
 E {}
 T {divider} -200 -420 0 0 0.3 0.3 {}
-T {32 equal rhigh segments and the trim RX put the tap at 0.508 vdd, the centre of the
-ota window (0.30 V to vdd - 0.28 V) over the whole supply range. lengthening RX raises vcm
-by about 10 mV per 36 um (105 kOhm) at 1.2 V, and shortening it lowers vcm by as much} -200 -540 0 0 0.2 0.2 {}
+T {mid is taken 15 segments above vss on 32 equal rhigh segments with the trim RX at the top, 0.46 vdd,
+where the ota's output window and input common-mode range overlap at every corner. lengthening RX
+lowers mid by about 10 mV per 39 um at 1.2 V} -200 -540 0 0 0.2 0.2 {}
 T {amplifier} 1380 -420 0 0 0.3 0.3 {}
-T {a two-stage amplifier in unity gain copies the tap to vcm, so process and temperature leave only its offset.
+T {a two-stage amplifier in unity gain copies set to vcm. in the filter set comes from the node a servo, so that a sits at mid
 the pair's well is tied to its common source, which leaves MPDIV in the bias block 0.16 V at slow_cold} 1380 -520 0 0 0.2 0.2 {}
 T {decoupling} 2580 -120 0 0 0.3 0.3 {}
 T {wire loads} 3180 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -470 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -440 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -400 -440 0 0 {name=p3 lab=set}
+C {opin.sym} -400 -350 0 0 {name=p6 lab=mid}
 C {iopin.sym} -400 -410 0 0 {name=p5 lab=idiv}
 C {opin.sym} -400 -380 0 0 {name=p4 lab=vcm}
 C {sg13g2_pr/rhigh.sym} -200 -250 0 0 {name=RD1 w=0.5e-6 l=64e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 -280 0 0 {name=p10 lab=vdd}
+C {lab_pin.sym} -200 -280 0 0 {name=p10 lab=top}
 C {lab_pin.sym} -200 -220 0 0 {name=p11 lab=u1}
 C {sg13g2_pr/rhigh.sym} -50 -250 0 0 {name=RD2 w=0.5e-6 l=64e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -50 -280 0 0 {name=p12 lab=u1}
@@ -65,12 +66,12 @@ C {lab_pin.sym} 700 20 0 0 {name=p38 lab=u14}
 C {lab_pin.sym} 700 80 0 0 {name=p39 lab=u15}
 C {sg13g2_pr/rhigh.sym} 850 50 0 0 {name=RD16 w=0.5e-6 l=64e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 20 0 0 {name=p40 lab=u15}
-C {lab_pin.sym} 850 80 0 0 {name=p41 lab=tap}
+C {lab_pin.sym} 850 80 0 0 {name=p41 lab=u16}
 C {sg13g2_pr/rhigh.sym} -200 350 0 0 {name=RD17 w=0.5e-6 l=64e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 320 0 0 {name=p42 lab=tap}
-C {lab_pin.sym} -200 380 0 0 {name=p43 lab=d1}
+C {lab_pin.sym} -200 320 0 0 {name=p42 lab=u16}
+C {lab_pin.sym} -200 380 0 0 {name=p43 lab=mid}
 C {sg13g2_pr/rhigh.sym} -50 350 0 0 {name=RD18 w=0.5e-6 l=64e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -50 320 0 0 {name=p44 lab=d1}
+C {lab_pin.sym} -50 320 0 0 {name=p44 lab=mid}
 C {lab_pin.sym} -50 380 0 0 {name=p45 lab=d2}
 C {sg13g2_pr/rhigh.sym} 100 350 0 0 {name=RD19 w=0.5e-6 l=64e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 320 0 0 {name=p46 lab=d2}
@@ -113,12 +114,12 @@ C {lab_pin.sym} 700 620 0 0 {name=p70 lab=d14}
 C {lab_pin.sym} 700 680 0 0 {name=p71 lab=d15}
 C {sg13g2_pr/rhigh.sym} 850 650 0 0 {name=RD32 w=0.5e-6 l=64e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 620 0 0 {name=p72 lab=d15}
-C {lab_pin.sym} 850 680 0 0 {name=p73 lab=trim}
+C {lab_pin.sym} 850 680 0 0 {name=p73 lab=vss}
 T {about 190 kOhm each, 6 MOhm in all for 0.2 uA at 1.2 V} -200 730 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} -200 950 0 0 {name=RX w=0.5e-6 l=34.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 920 0 0 {name=p74 lab=trim}
-C {lab_pin.sym} -200 980 0 0 {name=p75 lab=vss}
-T {centre trim, 10 mV above vdd/2} -160 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} -200 950 0 0 {name=RX w=0.5e-6 l=39e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 920 0 0 {name=p74 lab=vdd}
+C {lab_pin.sym} -200 980 0 0 {name=p75 lab=top}
+T {centre trim at the top, mid at 0.46 vdd} -160 1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MP1 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {weak inversion, 64 um2 for offset} 1440 -250 0 0 0.15 0.15 {}
@@ -130,7 +131,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MP2 l=4u w=16u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to MP1} 1740 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1720 -330 0 1 {name=p84 lab=idiv}
-C {lab_pin.sym} 1680 -300 0 0 {name=p85 lab=tap}
+C {lab_pin.sym} 1680 -300 0 0 {name=p85 lab=set}
 C {lab_pin.sym} 1720 -270 0 1 {name=p86 lab=o1}
 C {lab_pin.sym} 1720 -300 0 1 {name=p87 lab=idiv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MN1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -154,13 +155,6 @@ C {lab_pin.sym} 2020 -30 0 1 {name=p96 lab=vcm}
 C {lab_pin.sym} 1980 0 0 0 {name=p97 lab=o1}
 C {lab_pin.sym} 2020 30 0 1 {name=p98 lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=p99 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {fully on, keeps ibias a port of its own} 2040 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 -330 0 1 {name=p100 lab=ibias}
-C {lab_pin.sym} 1980 -300 0 0 {name=p101 lab=vss}
-C {lab_pin.sym} 2020 -270 0 1 {name=p102 lab=vcm}
-C {lab_pin.sym} 2020 -300 0 1 {name=p103 lab=ibias}
 C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=CC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 T {about 2 pF, 70 degrees of phase margin with the filter's load} 2320 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2300 -30 0 1 {name=p104 lab=o1}
@@ -171,12 +165,8 @@ C {lab_pin.sym} 2600 -30 0 1 {name=p106 lab=vcm}
 C {lab_pin.sym} 2600 30 0 1 {name=p107 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2900 0 0 0 {name=CT model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 T {about 1 pF, holds the tap against coupling} 2920 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2900 -30 0 1 {name=p108 lab=tap}
+C {lab_pin.sym} 2900 -30 0 1 {name=p108 lab=mid}
 C {lab_pin.sym} 2900 30 0 1 {name=p109 lab=vss}
-C {capa.sym} 3200 0 0 0 {name=C1 m=1 value=2f}
-T {wire load} 3220 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3200 -30 0 1 {name=p110 lab=ibias}
-C {lab_pin.sym} 3200 30 0 1 {name=p111 lab=vss}
 C {capa.sym} 3400 0 0 0 {name=C2 m=1 value=2f}
 T {wire load} 3420 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3400 -30 0 1 {name=p112 lab=idiv}
