@@ -4,193 +4,320 @@ K {}
 V {}
 S {}
 E {}
-T {positive-feedback load} -20 -420 0 0 0.3 0.3 {}
-T {the cross pair is only 1.22x the diode because the narrow-width shift of the 1u loads
-leaves an effective ratio near 1.05, which gives about 1.8 mV each way} -20 -480 0 0 0.2 0.2 {}
-T {input pair} -20 -80 0 0 0.3 0.3 {}
-T {tail and enable} -20 220 0 0 0.3 0.3 {}
-T {output gating} 1280 -420 0 0 0.3 0.3 {}
-T {the o2 sink is a quarter of the tail, below the smallest current the latched side carries
-(tail / 2.05 at the trip), so the output follows the latch and not the input pair} 760 140 0 0 0.2 0.2 {}
-T {wire loads} 2180 -420 0 0 0.3 0.3 {}
+T {follower} -20 -420 0 0 0.3 0.3 {}
+T {the follower stays on in normal mode (0.05 to 0.23 uA), so the reference is settled when a
+calibration starts. the low-pass needs about 0.5 ms to settle, longer than the time to the first
+count, and a precharge would need a timing signal that the cell does not have} -20 -540 0 0 0.2 0.2 {}
+T {reference low-pass} 380 -420 0 0 0.3 0.3 {}
+T {two sections keep the ripple at ref near 1% of the swing at f at 38 kHz} 380 -460 0 0 0.2 0.2 {}
+T {bias and enable} 980 -420 0 0 0.3 0.3 {}
+T {input pair and mirror} 1980 -420 0 0 0.3 0.3 {}
+T {below the trip o2 is high and x2 is pulled by 21 units against the diode's 20, and above it
+by 19, so the pair trips about nUt/20 either side of balance. the switch is driven from o2 itself,
+which keeps the logic gates out of the regenerative loop} 1980 -520 0 0 0.2 0.2 {}
+T {second stage and output} 2980 -420 0 0 0.3 0.3 {}
+T {no gate on o2 is of minimum length. with 0.13u gates there, transients stopped now and then
+with 'timestep too small' while o2 moved slowly through their threshold, and with 0.3u none
+stopped in 48 runs of the testbench} 2980 -620 0 0 0.2 0.2 {}
+T {long channels give edges of about 2 ns into the relay inverter, the transmission gates
+and a standard-cell input} 2980 -480 0 0 0.2 0.2 {}
+T {wire loads} 4080 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -470 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -410 0 0 {name=p4 lab=inn}
-C {ipin.sym} -400 -380 0 0 {name=p5 lab=en}
-C {iopin.sym} -400 -350 0 0 {name=p6 lab=ibias}
-C {opin.sym} -400 -320 0 0 {name=p7 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {ipin.sym} -400 -410 0 0 {name=p4 lab=en}
+C {iopin.sym} -400 -380 0 0 {name=p5 lab=ibias}
+C {opin.sym} -400 -350 0 0 {name=p6 lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MF l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {short load, small node capacitance} 40 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -270 0 1 {name=p10 lab=x1}
-C {lab_pin.sym} -20 -300 0 0 {name=p11 lab=x1}
-C {lab_pin.sym} 20 -330 0 1 {name=p12 lab=vdd}
-C {lab_pin.sym} 20 -300 0 1 {name=p13 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M5 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
+T {weak inversion, only a gate on out} 40 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -330 0 1 {name=p7 lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=p8 lab=inp}
+C {lab_pin.sym} 20 -270 0 1 {name=p9 lab=f}
+C {lab_pin.sym} 20 -300 0 1 {name=p10 lab=vss}
+T {f to vss, 3 Mohm in eight units, 0.12 uA} 220 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 200 -300 0 0 {name=RS1 w=0.5e-6 l=126.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -330 0 1 {name=p11 lab=f}
+C {lab_pin.sym} 200 -270 0 1 {name=p12 lab=s1}
+C {sg13g2_pr/rhigh.sym} 200 -200 0 0 {name=RS2 w=0.5e-6 l=126.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -230 0 1 {name=p13 lab=s1}
+C {lab_pin.sym} 200 -170 0 1 {name=p14 lab=s2}
+C {sg13g2_pr/rhigh.sym} 200 -100 0 0 {name=RS3 w=0.5e-6 l=126.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -130 0 1 {name=p15 lab=s2}
+C {lab_pin.sym} 200 -70 0 1 {name=p16 lab=s3}
+C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=RS4 w=0.5e-6 l=126.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -30 0 1 {name=p17 lab=s3}
+C {lab_pin.sym} 200 30 0 1 {name=p18 lab=s4}
+C {sg13g2_pr/rhigh.sym} 200 100 0 0 {name=RS5 w=0.5e-6 l=126.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 70 0 1 {name=p19 lab=s4}
+C {lab_pin.sym} 200 130 0 1 {name=p20 lab=s5}
+C {sg13g2_pr/rhigh.sym} 200 200 0 0 {name=RS6 w=0.5e-6 l=126.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 170 0 1 {name=p21 lab=s5}
+C {lab_pin.sym} 200 230 0 1 {name=p22 lab=s6}
+C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=RS7 w=0.5e-6 l=126.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 270 0 1 {name=p23 lab=s6}
+C {lab_pin.sym} 200 330 0 1 {name=p24 lab=s7}
+C {sg13g2_pr/rhigh.sym} 200 400 0 0 {name=RS8 w=0.5e-6 l=126.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 370 0 1 {name=p25 lab=s7}
+C {lab_pin.sym} 200 430 0 1 {name=p26 lab=vss}
+T {f to mid, 8 Mohm in eight units} 420 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 400 -300 0 0 {name=RA1 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -330 0 1 {name=p27 lab=f}
+C {lab_pin.sym} 400 -270 0 1 {name=p28 lab=ra1}
+C {sg13g2_pr/rhigh.sym} 400 -200 0 0 {name=RA2 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -230 0 1 {name=p29 lab=ra1}
+C {lab_pin.sym} 400 -170 0 1 {name=p30 lab=ra2}
+C {sg13g2_pr/rhigh.sym} 400 -100 0 0 {name=RA3 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -130 0 1 {name=p31 lab=ra2}
+C {lab_pin.sym} 400 -70 0 1 {name=p32 lab=ra3}
+C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RA4 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -30 0 1 {name=p33 lab=ra3}
+C {lab_pin.sym} 400 30 0 1 {name=p34 lab=ra4}
+C {sg13g2_pr/rhigh.sym} 400 100 0 0 {name=RA5 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 70 0 1 {name=p35 lab=ra4}
+C {lab_pin.sym} 400 130 0 1 {name=p36 lab=ra5}
+C {sg13g2_pr/rhigh.sym} 400 200 0 0 {name=RA6 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 170 0 1 {name=p37 lab=ra5}
+C {lab_pin.sym} 400 230 0 1 {name=p38 lab=ra6}
+C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=RA7 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 270 0 1 {name=p39 lab=ra6}
+C {lab_pin.sym} 400 330 0 1 {name=p40 lab=ra7}
+C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=RA8 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 370 0 1 {name=p41 lab=ra7}
+C {lab_pin.sym} 400 430 0 1 {name=p42 lab=mid}
+C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=CA model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+T {5 pF} 520 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 500 -330 0 1 {name=p43 lab=mid}
+C {lab_pin.sym} 500 -270 0 1 {name=p44 lab=vss}
+T {mid to ref, 8 Mohm in eight units} 620 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=RB1 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -330 0 1 {name=p45 lab=mid}
+C {lab_pin.sym} 600 -270 0 1 {name=p46 lab=rb1}
+C {sg13g2_pr/rhigh.sym} 600 -200 0 0 {name=RB2 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -230 0 1 {name=p47 lab=rb1}
+C {lab_pin.sym} 600 -170 0 1 {name=p48 lab=rb2}
+C {sg13g2_pr/rhigh.sym} 600 -100 0 0 {name=RB3 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -130 0 1 {name=p49 lab=rb2}
+C {lab_pin.sym} 600 -70 0 1 {name=p50 lab=rb3}
+C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=RB4 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 1 {name=p51 lab=rb3}
+C {lab_pin.sym} 600 30 0 1 {name=p52 lab=rb4}
+C {sg13g2_pr/rhigh.sym} 600 100 0 0 {name=RB5 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 70 0 1 {name=p53 lab=rb4}
+C {lab_pin.sym} 600 130 0 1 {name=p54 lab=rb5}
+C {sg13g2_pr/rhigh.sym} 600 200 0 0 {name=RB6 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 170 0 1 {name=p55 lab=rb5}
+C {lab_pin.sym} 600 230 0 1 {name=p56 lab=rb6}
+C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=RB7 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 270 0 1 {name=p57 lab=rb6}
+C {lab_pin.sym} 600 330 0 1 {name=p58 lab=rb7}
+C {sg13g2_pr/rhigh.sym} 600 400 0 0 {name=RB8 w=0.5e-6 l=338.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 370 0 1 {name=p59 lab=rb7}
+C {lab_pin.sym} 600 430 0 1 {name=p60 lab=ref}
+C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=CB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+T {5 pF, holds the threshold} 720 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 -330 0 1 {name=p61 lab=ref}
+C {lab_pin.sym} 700 -270 0 1 {name=p62 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.8 of the diode, gain x5 and no latch} 240 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 220 -270 0 1 {name=p14 lab=x1}
-C {lab_pin.sym} 180 -300 0 0 {name=p15 lab=x2}
-C {lab_pin.sym} 220 -330 0 1 {name=p16 lab=vdd}
-C {lab_pin.sym} 220 -300 0 1 {name=p17 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M6 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
+T {logic, small load} 1040 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 -330 0 1 {name=p63 lab=vdd}
+C {lab_pin.sym} 980 -300 0 0 {name=p64 lab=en}
+C {lab_pin.sym} 1020 -270 0 1 {name=p65 lab=enb}
+C {lab_pin.sym} 1020 -300 0 1 {name=p66 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.8 of the diode, gain x5 and no latch} 440 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -270 0 1 {name=p18 lab=x2}
-C {lab_pin.sym} 380 -300 0 0 {name=p19 lab=x1}
-C {lab_pin.sym} 420 -330 0 1 {name=p20 lab=vdd}
-C {lab_pin.sym} 420 -300 0 1 {name=p21 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.25 uA diode, moderate inversion for headroom} 1240 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -330 0 1 {name=p67 lab=vdd}
+C {lab_pin.sym} 1180 -300 0 0 {name=p68 lab=pb}
+C {lab_pin.sym} 1220 -270 0 1 {name=p69 lab=pb}
+C {lab_pin.sym} 1220 -300 0 1 {name=p70 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MPC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {short load, small node capacitance} 640 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 -270 0 1 {name=p22 lab=x2}
-C {lab_pin.sym} 580 -300 0 0 {name=p23 lab=x2}
-C {lab_pin.sym} 620 -330 0 1 {name=p24 lab=vdd}
-C {lab_pin.sym} 620 -300 0 1 {name=p25 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {clamp only} 1440 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 -330 0 1 {name=p71 lab=vdd}
+C {lab_pin.sym} 1380 -300 0 0 {name=p72 lab=en}
+C {lab_pin.sym} 1420 -270 0 1 {name=p73 lab=pb}
+C {lab_pin.sym} 1420 -300 0 1 {name=p74 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MT l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {copy of the x1 diode} 840 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -270 0 1 {name=p26 lab=o2}
-C {lab_pin.sym} 780 -300 0 0 {name=p27 lab=x1}
-C {lab_pin.sym} 820 -330 0 1 {name=p28 lab=vdd}
-C {lab_pin.sym} 820 -300 0 1 {name=p29 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {four units of MPB, tail 1 uA} 1640 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 -330 0 1 {name=p75 lab=vdd}
+C {lab_pin.sym} 1580 -300 0 0 {name=p76 lab=pb}
+C {lab_pin.sym} 1620 -270 0 1 {name=p77 lab=tail}
+C {lab_pin.sym} 1620 -300 0 1 {name=p78 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {weak inversion, low offset} 40 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -30 0 1 {name=p30 lab=x1}
-C {lab_pin.sym} -20 0 0 0 {name=p31 lab=inp}
-C {lab_pin.sym} 20 30 0 1 {name=p32 lab=tail}
-C {lab_pin.sym} 20 0 0 1 {name=p33 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {logic, small load} 1040 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 -30 0 1 {name=p79 lab=enb}
+C {lab_pin.sym} 980 0 0 0 {name=p80 lab=en}
+C {lab_pin.sym} 1020 30 0 1 {name=p81 lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=p82 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {weak inversion, low offset} 640 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 -30 0 1 {name=p34 lab=x2}
-C {lab_pin.sym} 580 0 0 0 {name=p35 lab=inn}
-C {lab_pin.sym} 620 30 0 1 {name=p36 lab=tail}
-C {lab_pin.sym} 620 0 0 1 {name=p37 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {few mV drop at 0.5 uA} 1240 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -30 0 1 {name=p83 lab=ibias}
+C {lab_pin.sym} 1180 0 0 0 {name=p84 lab=en}
+C {lab_pin.sym} 1220 30 0 1 {name=p85 lab=nb}
+C {lab_pin.sym} 1220 0 0 1 {name=p86 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {half of MB, 0.25 uA} 840 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -30 0 1 {name=p38 lab=o2}
-C {lab_pin.sym} 780 0 0 0 {name=p39 lab=nb}
-C {lab_pin.sym} 820 30 0 1 {name=p40 lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=p41 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {long for mirror matching} 1440 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 -30 0 1 {name=p87 lab=nb}
+C {lab_pin.sym} 1380 0 0 0 {name=p88 lab=nb}
+C {lab_pin.sym} 1420 30 0 1 {name=p89 lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=p90 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MDS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {clamp only, minimum size} 1040 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1020 -30 0 1 {name=p42 lab=o2}
-C {lab_pin.sym} 980 0 0 0 {name=p43 lab=enb}
-C {lab_pin.sym} 1020 30 0 1 {name=p44 lab=vss}
-C {lab_pin.sym} 1020 0 0 1 {name=p45 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {clamp only} 1640 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 -30 0 1 {name=p91 lab=nb}
+C {lab_pin.sym} 1580 0 0 0 {name=p92 lab=enb}
+C {lab_pin.sym} 1620 30 0 1 {name=p93 lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=p94 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNP l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {long for mirror matching} 40 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 270 0 1 {name=p46 lab=nb}
-C {lab_pin.sym} -20 300 0 0 {name=p47 lab=nb}
-C {lab_pin.sym} 20 330 0 1 {name=p48 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=p49 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MT1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {half of MB, 0.25 uA} 1840 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 -30 0 1 {name=p95 lab=pb}
+C {lab_pin.sym} 1780 0 0 0 {name=p96 lab=nb}
+C {lab_pin.sym} 1820 30 0 1 {name=p97 lab=vss}
+C {lab_pin.sym} 1820 0 0 1 {name=p98 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M1 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {unit of MB, tail 1 uA with MT2} 240 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 220 270 0 1 {name=p50 lab=tail}
-C {lab_pin.sym} 180 300 0 0 {name=p51 lab=nb}
-C {lab_pin.sym} 220 330 0 1 {name=p52 lab=vss}
-C {lab_pin.sym} 220 300 0 1 {name=p53 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MT2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {weak inversion, wide for offset} 2040 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 -330 0 1 {name=p99 lab=tail}
+C {lab_pin.sym} 1980 -300 0 0 {name=p100 lab=f}
+C {lab_pin.sym} 2020 -270 0 1 {name=p101 lab=x1}
+C {lab_pin.sym} 2020 -300 0 1 {name=p102 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=M2 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {unit of MB} 440 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 270 0 1 {name=p54 lab=tail}
-C {lab_pin.sym} 380 300 0 0 {name=p55 lab=nb}
-C {lab_pin.sym} 420 330 0 1 {name=p56 lab=vss}
-C {lab_pin.sym} 420 300 0 1 {name=p57 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {weak inversion, wide for offset} 2240 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2220 -330 0 1 {name=p103 lab=tail}
+C {lab_pin.sym} 2180 -300 0 0 {name=p104 lab=ref}
+C {lab_pin.sym} 2220 -270 0 1 {name=p105 lab=x2}
+C {lab_pin.sym} 2220 -300 0 1 {name=p106 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M3 l=4u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=2.05p ad=1.9p ps=19.2u pd=17.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {few mV drop at 0.5 uA} 640 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 270 0 1 {name=p58 lab=ibias}
-C {lab_pin.sym} 580 300 0 0 {name=p59 lab=en}
-C {lab_pin.sym} 620 330 0 1 {name=p60 lab=nb}
-C {lab_pin.sym} 620 300 0 1 {name=p61 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MDS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+T {diode, 20 units of 0.5u by 4u} 2040 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 -30 0 1 {name=p107 lab=x1}
+C {lab_pin.sym} 1980 0 0 0 {name=p108 lab=x1}
+C {lab_pin.sym} 2020 30 0 1 {name=p109 lab=vss}
+C {lab_pin.sym} 2020 0 0 1 {name=p110 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M4 l=4u w=9.5u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X as=1.88p ad=1.88p ps=17.52u pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {clamp only} 840 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 270 0 1 {name=p62 lab=nb}
-C {lab_pin.sym} 780 300 0 0 {name=p63 lab=enb}
-C {lab_pin.sym} 820 330 0 1 {name=p64 lab=vss}
-C {lab_pin.sym} 820 300 0 1 {name=p65 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {19 units, always on} 2240 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2220 -30 0 1 {name=p111 lab=x2}
+C {lab_pin.sym} 2180 0 0 0 {name=p112 lab=x1}
+C {lab_pin.sym} 2220 30 0 1 {name=p113 lab=vss}
+C {lab_pin.sym} 2220 0 0 1 {name=p114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M4S l=4u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.19p ps=3.36u pd=1.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {logic, small load} 1340 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1320 -270 0 1 {name=p66 lab=enb}
-C {lab_pin.sym} 1280 -300 0 0 {name=p67 lab=en}
-C {lab_pin.sym} 1320 -330 0 1 {name=p68 lab=vdd}
-C {lab_pin.sym} 1320 -300 0 1 {name=p69 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+T {2 units, switched onto x2} 2440 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2420 -30 0 1 {name=p115 lab=hs}
+C {lab_pin.sym} 2380 0 0 0 {name=p116 lab=x1}
+C {lab_pin.sym} 2420 30 0 1 {name=p117 lab=vss}
+C {lab_pin.sym} 2420 0 0 1 {name=p118 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MSL l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {logic, small load} 1340 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1320 -30 0 1 {name=p70 lab=enb}
-C {lab_pin.sym} 1280 0 0 0 {name=p71 lab=en}
-C {lab_pin.sym} 1320 30 0 1 {name=p72 lab=vss}
-C {lab_pin.sym} 1320 0 0 1 {name=p73 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MA1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {switch, not minimum length} 2640 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2620 -30 0 1 {name=p119 lab=hs}
+C {lab_pin.sym} 2580 0 0 0 {name=p120 lab=o2}
+C {lab_pin.sym} 2620 30 0 1 {name=p121 lab=x2}
+C {lab_pin.sym} 2620 0 0 1 {name=p122 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MX l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {logic, small load} 1540 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 -270 0 1 {name=p74 lab=o3}
-C {lab_pin.sym} 1480 -300 0 0 {name=p75 lab=o2}
-C {lab_pin.sym} 1520 -330 0 1 {name=p76 lab=vdd}
-C {lab_pin.sym} 1520 -300 0 1 {name=p77 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MA2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {clamp only} 2840 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2820 -30 0 1 {name=p123 lab=x2}
+C {lab_pin.sym} 2780 0 0 0 {name=p124 lab=enb}
+C {lab_pin.sym} 2820 30 0 1 {name=p125 lab=vss}
+C {lab_pin.sym} 2820 0 0 1 {name=p126 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {logic, small load} 1740 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1720 -270 0 1 {name=p78 lab=o3}
-C {lab_pin.sym} 1680 -300 0 0 {name=p79 lab=en}
-C {lab_pin.sym} 1720 -330 0 1 {name=p80 lab=vdd}
-C {lab_pin.sym} 1720 -300 0 1 {name=p81 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MA1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {copy of MPB, 0.25 uA} 3040 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3020 -330 0 1 {name=p127 lab=vdd}
+C {lab_pin.sym} 2980 -300 0 0 {name=p128 lab=pb}
+C {lab_pin.sym} 3020 -270 0 1 {name=p129 lab=o2}
+C {lab_pin.sym} 3020 -300 0 1 {name=p130 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=MO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {stacked, twice the inverter width} 1540 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 -30 0 1 {name=p82 lab=o3}
-C {lab_pin.sym} 1480 0 0 0 {name=p83 lab=o2}
-C {lab_pin.sym} 1520 30 0 1 {name=p84 lab=n3}
-C {lab_pin.sym} 1520 0 0 1 {name=p85 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MA2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {clamp only, out low when disabled} 3240 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3220 -330 0 1 {name=p131 lab=vdd}
+C {lab_pin.sym} 3180 -300 0 0 {name=p132 lab=en}
+C {lab_pin.sym} 3220 -270 0 1 {name=p133 lab=o2}
+C {lab_pin.sym} 3220 -300 0 1 {name=p134 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -300 0 0 {name=MAP l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {stacked, twice the inverter width} 1540 350 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 270 0 1 {name=p86 lab=n3}
-C {lab_pin.sym} 1480 300 0 0 {name=p87 lab=en}
-C {lab_pin.sym} 1520 330 0 1 {name=p88 lab=vss}
-C {lab_pin.sym} 1520 300 0 1 {name=p89 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MO1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+T {squares o2, not minimum length} 3440 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3420 -330 0 1 {name=p135 lab=vdd}
+C {lab_pin.sym} 3380 -300 0 0 {name=p136 lab=o2}
+C {lab_pin.sym} 3420 -270 0 1 {name=p137 lab=o3}
+C {lab_pin.sym} 3420 -300 0 1 {name=p138 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -300 0 0 {name=MBP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {drives relay gates and logic} 1940 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1920 -270 0 1 {name=p90 lab=out}
-C {lab_pin.sym} 1880 -300 0 0 {name=p91 lab=o3}
-C {lab_pin.sym} 1920 -330 0 1 {name=p92 lab=vdd}
-C {lab_pin.sym} 1920 -300 0 1 {name=p93 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=MO1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {slow, so MCP sees no razor edge} 3640 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 -330 0 1 {name=p139 lab=vdd}
+C {lab_pin.sym} 3580 -300 0 0 {name=p140 lab=o3}
+C {lab_pin.sym} 3620 -270 0 1 {name=p141 lab=o4}
+C {lab_pin.sym} 3620 -300 0 1 {name=p142 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -300 0 0 {name=MCP l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {drives relay gates and logic} 1940 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1920 -30 0 1 {name=p94 lab=out}
-C {lab_pin.sym} 1880 0 0 0 {name=p95 lab=o3}
-C {lab_pin.sym} 1920 30 0 1 {name=p96 lab=vss}
-C {lab_pin.sym} 1920 0 0 1 {name=p97 lab=vss}
-C {capa.sym} 2200 -300 0 0 {name=C1 m=1 value=2f}
-T {wire load} 2220 -310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2200 -330 0 1 {name=p98 lab=x1}
-C {lab_pin.sym} 2200 -270 0 1 {name=p99 lab=vss}
-C {capa.sym} 2200 -150 0 0 {name=C2 m=1 value=2f}
-T {wire load} 2220 -160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2200 -180 0 1 {name=p100 lab=x2}
-C {lab_pin.sym} 2200 -120 0 1 {name=p101 lab=vss}
-C {capa.sym} 2200 0 0 0 {name=C3 m=1 value=2f}
-T {wire load} 2220 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2200 -30 0 1 {name=p102 lab=tail}
-C {lab_pin.sym} 2200 30 0 1 {name=p103 lab=vss}
-C {capa.sym} 2200 150 0 0 {name=C4 m=1 value=1f}
-T {wire load} 2220 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2200 120 0 1 {name=p104 lab=o2}
-C {lab_pin.sym} 2200 180 0 1 {name=p105 lab=vss}
-C {capa.sym} 2200 300 0 0 {name=C5 m=1 value=1f}
-T {wire load} 2220 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2200 270 0 1 {name=p106 lab=o3}
-C {lab_pin.sym} 2200 330 0 1 {name=p107 lab=vss}
+T {about 2 ns into 10 fF} 3840 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3820 -330 0 1 {name=p143 lab=vdd}
+C {lab_pin.sym} 3780 -300 0 0 {name=p144 lab=o4}
+C {lab_pin.sym} 3820 -270 0 1 {name=p145 lab=out}
+C {lab_pin.sym} 3820 -300 0 1 {name=p146 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {narrow for little miller load on x2} 3040 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3020 -30 0 1 {name=p147 lab=o2}
+C {lab_pin.sym} 2980 0 0 0 {name=p148 lab=x2}
+C {lab_pin.sym} 3020 30 0 1 {name=p149 lab=vss}
+C {lab_pin.sym} 3020 0 0 1 {name=p150 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=MAN l=0.3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {squares o2, not minimum length} 3440 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3420 -30 0 1 {name=p151 lab=o3}
+C {lab_pin.sym} 3380 0 0 0 {name=p152 lab=o2}
+C {lab_pin.sym} 3420 30 0 1 {name=p153 lab=vss}
+C {lab_pin.sym} 3420 0 0 1 {name=p154 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=MBN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {slow, so MCN sees no razor edge} 3640 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 -30 0 1 {name=p155 lab=o4}
+C {lab_pin.sym} 3580 0 0 0 {name=p156 lab=o3}
+C {lab_pin.sym} 3620 30 0 1 {name=p157 lab=vss}
+C {lab_pin.sym} 3620 0 0 1 {name=p158 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 0 0 0 {name=MCN l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {about 2 ns into 10 fF} 3840 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3820 -30 0 1 {name=p159 lab=out}
+C {lab_pin.sym} 3780 0 0 0 {name=p160 lab=o4}
+C {lab_pin.sym} 3820 30 0 1 {name=p161 lab=vss}
+C {lab_pin.sym} 3820 0 0 1 {name=p162 lab=vss}
+C {capa.sym} 4100 -300 0 0 {name=C1 m=1 value=2f}
+T {wire load} 4120 -310 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4100 -330 0 1 {name=p163 lab=f}
+C {lab_pin.sym} 4100 -270 0 1 {name=p164 lab=vss}
+C {capa.sym} 4100 -150 0 0 {name=C2 m=1 value=2f}
+T {wire load} 4120 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4100 -180 0 1 {name=p165 lab=x1}
+C {lab_pin.sym} 4100 -120 0 1 {name=p166 lab=vss}
+C {capa.sym} 4100 0 0 0 {name=C3 m=1 value=2f}
+T {wire load} 4120 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4100 -30 0 1 {name=p167 lab=x2}
+C {lab_pin.sym} 4100 30 0 1 {name=p168 lab=vss}
+C {capa.sym} 4100 150 0 0 {name=C4 m=1 value=2f}
+T {wire load} 4120 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4100 120 0 1 {name=p169 lab=tail}
+C {lab_pin.sym} 4100 180 0 1 {name=p170 lab=vss}
+C {capa.sym} 4100 300 0 0 {name=C5 m=1 value=1f}
+T {wire load} 4120 290 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4100 270 0 1 {name=p171 lab=o2}
+C {lab_pin.sym} 4100 330 0 1 {name=p172 lab=vss}
+C {capa.sym} 4100 450 0 0 {name=C6 m=1 value=1f}
+T {wire load} 4120 440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4100 420 0 1 {name=p173 lab=o3}
+C {lab_pin.sym} 4100 480 0 1 {name=p174 lab=vss}
+C {capa.sym} 4100 600 0 0 {name=C7 m=1 value=1f}
+T {wire load} 4120 590 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4100 570 0 1 {name=p175 lab=o4}
+C {lab_pin.sym} 4100 630 0 1 {name=p176 lab=vss}
