@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test unit-test signoff calibrate plots clean
+.PHONY: all netlists test unit-test signoff calibrate crossings plots clean
 
 all: netlists cosim
 
@@ -34,6 +34,18 @@ signoff: all
 calibrate: all
 	signoff sim signoff/diptune.toml calib --corner typ | tee build/calibrate.log
 	$(PYTHON) scripts/record_calibration.py build/calibrate.log doc/calibration.md
+
+# each block's shortest bench at the corner crossings, outside CI
+CROSSING_BENCHES := ota booster comparator servo vcm offset idd ring ac
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
+
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		echo "$$bench at $$corner"; \
+		signoff sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
+	done; done
+	$(PYTHON) scripts/record_crossings.py build/crossings doc/crossings.md
 
 # the datasheet's curves, from an ac run and the raw file of the last make calibrate
 AC_RUN := build/signoff/diptune.sim.ac/spec/ac/typ
