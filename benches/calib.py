@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from diptune_meas import rawfile, tuning
-from diptune_meas.bench import BenchError, Run, falling_edges, figure, rising_edges, whole
+from diptune_meas.bench import SWITCHING_STEP, BenchError, Run, falling_edges, figure, rising_edges, whole
 
 TARGET = 38.0e3
 TARGET_COUNT = 211
@@ -26,7 +26,7 @@ def main():
     interferer = f"bsrc src 0 v = 0.6 + 20m * sin(2 * pi * 40k * time) * (v(xdut.osc_en) > {run.vdd / 2})"
     circuit = whole(run.vdd, TARGET_COUNT, CAL_EN, inp_tran=interferer, rsrc=tuning.source_resistance())
     control = [f"save {' '.join(SAVED)}", f"stop when v(cal_done) > {run.vdd / 2}", f"stop when v(cal_fault) > {run.vdd / 2}",
-               f"tran 0.2u {LIMIT:.6g} 0 0.2u", f"write calib.raw {' '.join(SAVED)}"]
+               f"tran 0.2u {LIMIT:.6g} 0 {SWITCHING_STEP}", f"write calib.raw {' '.join(SAVED)}"]
     run.simulate("calib", circuit, control)
     plot = rawfile.last(run.folder / "calib.raw", "Transient")
     time, out = plot["time"], plot["v(out)"]

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from diptune_meas import rawfile, tuning
-from diptune_meas.bench import BenchError, Run, figure, whole, rising_edges
+from diptune_meas.bench import SWITCHING_STEP, BenchError, Run, figure, whole, rising_edges
 
 CAL_EN = 20e-6
 TARGET_COUNT = 211
@@ -24,7 +24,7 @@ def main():
     circuit = whole(run.vdd, TARGET_COUNT, CAL_EN, rsrc=tuning.source_resistance())
     control = ["save v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en)",
                f"stop when v(code4) > {run.vdd / 2}",
-               f"tran 0.2u {LIMIT:.6g} 0 0.2u", "write osc.raw v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en)"]
+               f"tran 0.2u {LIMIT:.6g} 0 {SWITCHING_STEP}", "write osc.raw v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en)"]
     run.simulate("osc", circuit, control)
     plot = rawfile.last(run.folder / "osc.raw", "Transient")
     time, out, comparator, code4 = (plot[name] for name in ("time", "v(out)", "v(xdut.comp_out)", "v(code4)"))

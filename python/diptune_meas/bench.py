@@ -10,6 +10,11 @@ ROOT = Path(__file__).resolve().parents[2]
 LEVELS = ["spice/ota.sp", "spice/biquad.sp", "spice/diptune_core.sp", "spice/diptune.sp"]
 COSIM = ROOT / "build" / "diptune_cal_cosim.so"
 STDCELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+# ngspice restarts the kit's OSDI devices from the rejected Newton iterate after a step is
+# cut, so one failed step across a comparator edge ends the run with 'timestep too small';
+# a 20 ns limit keeps every such step converging on its first attempt
+SWITCHING_STEP = "20n"
 ERRORS = re.compile(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
                     r".*no such vector.*|.*could not find.*|.*unknown subckt.*|.*can't find.*)$")
 
