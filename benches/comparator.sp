@@ -50,7 +50,7 @@ ven enraw 0 pwl(0 0 10u 0 10.001u {vdd})
 ren enraw en 1k
 cen en 0 2f
 
-* relay inverter, transmission gates and a standard-cell input
+* 10 fF for the relay inverter, the transmission gates and a standard-cell input
 xoff vdd 0 inp1 en ibias out1 comparator
 cout1 out1 0 10f
 xmid vdd2 0 inp2 en ibias2 out2 comparator
