@@ -1,4 +1,4 @@
-booster testbench, overshoot of the two regulated cascodes of the nmos output mirror after a small current step
+booster testbench, overshoot of the regulated cascodes of the nmos output mirror and of the lift loop after small current steps
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -8,12 +8,15 @@ booster testbench, overshoot of the two regulated cascodes of the nmos output mi
 .include ../spice/ota.sp
 .option method=gear reltol=1e-4 noinit
 
+* mid-rail level of the filter, as in the ota bench
+.param vcm='0.46*vdd'
+
 vvdd vdd 0 {vdd}
 ipre vdd ipre 0.5u
 idac vdd idac 0.075u
-vinp inp 0 dc 0.55
-vinn inn 0 dc 0.55
-vout out 0 dc 0.55
+vinp inp 0 dc {vcm}
+vinn inn 0 dc {vcm}
+vout out 0 dc {vcm}
 
 * code 26
 vb5 b5 0 0
@@ -25,14 +28,18 @@ vb0 b0 0 0
 
 xdut vdd 0 inp inn out ipre idac b5 b4 b3 b2 b1 b0 ota
 
-* 25 nA steps, about 4 % of the mirror current: into the drain of mno, which mboost holds, and into
+* 25 nA steps, about 3 % of the mirror current: into the drain of mno, which mboost holds, and into
 * the mirror input, which moves the diode side that mboosta holds
-istepout 0 xdut.xcore.mirn_out pulse(0 25n 1u 2n 2n 20u 40u)
-istepin 0 xdut.xcore.mirn pulse(0 25n 6u 2n 2n 20u 40u)
+istepout 0 xdut.xcore.mirn_out pulse(0 25n 1u 2n 2n 40u 80u)
+istepin 0 xdut.xcore.mirn pulse(0 25n 6u 2n 2n 40u 80u)
+
+* 20 nA out of lift, about 2 % of its sink: the loop through the half tails must restore the
+* log-load current
+isteplift xdut.xcore.lift 0 pulse(0 20n 11u 2n 2n 40u 80u)
 
 .control
-save v(xdut.xcore.nboost) v(xdut.xcore.nboosta)
-tran 1n 11u
+save v(xdut.xcore.nboost) v(xdut.xcore.nboosta) v(xdut.xcore.lift)
+tran 1n 21u
 
 * output booster
 meas tran before find v(xdut.xcore.nboost) at=0.99u
@@ -63,5 +70,20 @@ let booster_a_overshoot_pct = 100*beyond_a/abs(swing_a)
 let booster_a_step_mv = 1000*abs(swing_a)
 print booster_a_step_mv
 print booster_a_overshoot_pct
+
+* lift loop
+meas tran before_l find v(xdut.xcore.lift) at=10.99u
+meas tran after_l find v(xdut.xcore.lift) at=20.5u
+meas tran highest_l max v(xdut.xcore.lift) from=11u to=20.5u
+meas tran lowest_l min v(xdut.xcore.lift) from=11u to=20.5u
+let swing_l = after_l - before_l
+let beyond_l = highest_l - after_l
+if swing_l < 0
+  let beyond_l = after_l - lowest_l
+end
+let lift_overshoot_pct = 100*beyond_l/abs(swing_l)
+let lift_step_mv = 1000*abs(swing_l)
+print lift_step_mv
+print lift_overshoot_pct
 .endc
 .end

@@ -1,4 +1,4 @@
-ota testbench, one transconductor at code 26 with its output held at vcm
+ota testbench, one transconductor at code 26 with its inputs and output held at the mid-rail level
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -9,9 +9,10 @@ ota testbench, one transconductor at code 26 with its output held at vcm
 .option method=gear reltol=1e-4 noinit
 
 * vdd comes from the corner, so the deck must not set it again
-.param vcm=0.55 fsig=38k vpeak=0.02
+.param vcm='0.46*vdd' fsig=38k vpeak=0.02
 
 vvdd vdd 0 {vdd}
+vmid mid 0 {vcm}
 ipre vdd ipre 0.5u
 idac vdd idac 0.075u
 vinp inp 0 dc {vcm} ac 0.5 sin({vcm} {vpeak/2} {fsig})
@@ -29,7 +30,7 @@ vb0 b0 0 0
 xdut vdd 0 inp inn out ipre idac b5 b4 b3 b2 b1 b0 ota
 
 .control
-save i(vout) i(vvdd) v(vdd)
+save i(vout) i(vvdd) v(vdd) v(mid)
 
 * transconductance and its excess phase
 ac lin 1 38k 38k
@@ -45,6 +46,8 @@ let offset_mv = -1000*i(vout)/ac1.gsign
 let idd_ua = -1e6*i(vvdd)
 let vsupply = v(vdd)
 set vsupply = "$&vsupply"
+let vmid = v(mid)
+set vmid = "$&vmid"
 print offset_mv
 print idd_ua
 
@@ -82,8 +85,8 @@ alter vb4 dc=$vsupply
 alter vb3 dc=$vsupply
 alter vb1 dc=$vsupply
 
-* output window and input common-mode range: the span around vcm on a 25 mV grid where ro stays
-* above half and gm within 1 % of their values at vcm
+* output window and input common-mode range: the span around the mid-rail level, on a 25 mV grid
+* centred there, where ro stays above half and gm within 1 % of their values at mid-rail
 destroy all
 let sweep = 0
 while sweep < 2
@@ -94,10 +97,10 @@ while sweep < 2
   let low = 0
   let high = 0
   let k = -1
-  while k < 39
-    let level = 0.15 + 0.025*k
+  while k < 37
+    let level = $vmid + 0.025*(k - 16)
     if k < 0
-      let level = 0.55
+      let level = $vmid
     end
     if $sweep = 0
       alter vout dc = level
@@ -137,7 +140,7 @@ while sweep < 2
           let high = level
         end
       else
-        if level < 0.55
+        if k < 16
           let started = 0
         else
           let ended = 1
@@ -151,14 +154,14 @@ while sweep < 2
     let out_high_v = high
     print out_low_v
     print out_high_v
-    alter vout dc = 0.55
+    alter vout dc = $vmid
   else
     let cm_low_v = low
     let cm_high_v = high
     print cm_low_v
     print cm_high_v
-    alter vinp dc = 0.55
-    alter vinn dc = 0.55
+    alter vinp dc = $vmid
+    alter vinn dc = $vmid
   end
   let sweep = $sweep + 1
 end
