@@ -65,19 +65,19 @@ xr2o r2n r2o vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xr2p r2o tap vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 
 * r1 from the tap to vcm
-xr1a tap r1a vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
-xr1b r1a r1b vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
-xr1c r1b r1c vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
-xr1d r1c r1d vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
-xr1e r1d r1e vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
-xr1f r1e r1f vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
-xr1g r1f r1g vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
-xr1h r1g vcm vss rppd w=0.5e-6 l=216.6e-6 m=1 b=0
+xr1a tap r1a vss rppd w=0.5e-6 l=209e-6 m=1 b=0
+xr1b r1a r1b vss rppd w=0.5e-6 l=209e-6 m=1 b=0
+xr1c r1b r1c vss rppd w=0.5e-6 l=209e-6 m=1 b=0
+xr1d r1c r1d vss rppd w=0.5e-6 l=209e-6 m=1 b=0
+xr1e r1d r1e vss rppd w=0.5e-6 l=209e-6 m=1 b=0
+xr1f r1e r1f vss rppd w=0.5e-6 l=209e-6 m=1 b=0
+xr1g r1f r1g vss rppd w=0.5e-6 l=209e-6 m=1 b=0
+xr1h r1g vcm vss rppd w=0.5e-6 l=209e-6 m=1 b=0
 
 * compensation of the string
 * both capacitors are trimmed at typ for the tap phase
 * the first half of r2 is bridged as well, because with one capacitor across r2 the tap
 * cannot match r1/(r1+r2) in both phase and magnitude at 38 kHz (w r2 c is about 4.5)
 xcc out tap cap_cmim w=8.2u l=8.2u
-xcg out r2h cap_cmim w=29.7u l=29.7u
+xcg out r2h cap_cmim w=27u l=27u
 .ends
