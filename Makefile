@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test unit-test signoff calibrate crossings plots clean
+.PHONY: all netlists test unit-test signoff kit-rules calibrate crossings plots clean
 
 all: netlists cosim
 
@@ -26,7 +26,16 @@ include logic.mk
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
+DAC_GDS := build/gds/dac_array.gds
+
+# the array is checked here only once make all draws it
 test: all unit-test logic-test signoff
+	@if [ -f $(DAC_GDS) ]; then $(MAKE) --no-print-directory kit-rules; else echo "kit-rules skipped: no $(DAC_GDS)"; fi
+
+# LU.b and the wide-metal spacing, measured by our own script
+kit-rules:
+	@test -f $(DAC_GDS) || { echo "kit-rules: $(DAC_GDS) is missing"; exit 1; }
+	$(PYTHON) scripts/kit_rules.py $(DAC_GDS)
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
