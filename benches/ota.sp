@@ -154,6 +154,11 @@ while sweep < 2
     let out_high_v = high
     print out_low_v
     print out_high_v
+    * room left beside a 0.2 V signal peak centred on mid-rail
+    let out_margin_low_mv = 1000*($vmid - 0.2 - low)
+    let out_margin_high_mv = 1000*(high - $vmid - 0.2)
+    print out_margin_low_mv
+    print out_margin_high_mv
     alter vout dc = $vmid
   else
     let cm_low_v = low

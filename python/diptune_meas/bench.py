@@ -86,6 +86,17 @@ def code_alters(code, vdd):
     return [f"alter vb{bit} dc = {vdd * level}" for bit, level in zip(range(5, -1, -1), code_bits(code))]
 
 
+def nodesets(vdd, prefix):
+    """Starting guesses for the operating point: the filter's integrating nodes, the servo loops and the tap sit near mid-rail.
+
+    Without them Newton's method found no operating point at some codes and mismatch samples,
+    because node A and both servo outputs have no DC path but their loops."""
+    mid = 0.46 * vdd
+    nodes = ["out", "vcm", f"{prefix}.set", f"{prefix}.xfilter.a", f"{prefix}.xfilter.vref", f"{prefix}.xfilter.sout",
+             f"{prefix}.seta", f"{prefix}.xfilter.tap"]
+    return [".nodeset " + " ".join(f"v({node})={mid:.4g}" for node in nodes)]
+
+
 def core(vdd, code=32, rsrc=1000.0, inp_ac=1.0, inp_tran="", osc_en="0", kick="0", comp_en="0"):
     """diptune_core with its reference current, input source and load; the mode pins take a source's value text."""
     lines = [
@@ -105,6 +116,7 @@ def core(vdd, code=32, rsrc=1000.0, inp_ac=1.0, inp_tran="", osc_en="0", kick="0
         f"vcompen comp_en 0 {comp_en}",
         *(f"vb{bit} b{bit} 0 dc {vdd * level}" for bit, level in zip(range(5, -1, -1), code_bits(code))),
         "xdut vdd 0 iref inp out vcm osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptune_core",
+        *nodesets(vdd, "xdut"),
     ]
     return lines
 
@@ -151,6 +163,7 @@ def whole(vdd, target, cal_en_at, inp_tran="", rsrc=1000.0):
         *(f"c{name} {name} 0 5f" for name in ("cal_done", "cal_range", "cal_fault", "code5", "code4", "code3", "code2", "code1", "code0")),
         "xdut vdd 0 iref inp out vcm clk rst_n cal_en t9 t8 t7 t6 t5 t4 t3 t2 t1 t0",
         "+ code5 code4 code3 code2 code1 code0 cal_done cal_range cal_fault diptune",
+        *nodesets(vdd, "xdut.xcore"),
         *logic_models(vdd),
     ]
     return lines

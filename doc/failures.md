@@ -10,6 +10,12 @@ Each entry gives what failed, its cause and the fix.
 
 **Every count window one cycle short.** The window counter was cleared to 0 on the start edge. It now starts at 1.
 
+## Benches
+
+**Gain 0.4 dB low at typ from a missed code.** The ac bench guessed the code nearest 38.0 kHz from a straight line through codes 0 and 63 and compared only the guess and its two neighbours. Gm bows with the code, so at typ it compared codes 30 to 32 and took code 30 (38.61 kHz), whose gain at 38.0 kHz lies 0.39 dB below the peak, while code 29 (38.07 kHz) was nearer. This was most of the shift between the typical figure and the mismatch samples in the design review. The search now widens one code at a time until two codes bracket 38.0 kHz, which moved the typical gain from 19.15 to 19.52 dB on the first build (`signoff sim signoff/diptune.toml ac --corner typ`).
+
+**Comparator delay of 26 us at slow_cold.** The old comparator tripped 1.4 mV below VCM, so its output rose before the input difference crossed zero, and the measure found the next period's edge. The delay is now measured from the trip level, searching for the output edge from 2 us earlier.
+
 ## OTA
 
 **Output resistance of 8 to 21 MOhm (ota bench, first sizes).** The NMOS side of the output mirror ran its lower device near the triode edge, and the short cascode had a low Early voltage. A regulated cascode (MBOOST) now holds the cascode's source, which gives 326 MOhm at typical (ota bench in the sign-off run).
@@ -26,15 +32,58 @@ Each entry gives what failed, its cause and the fix.
 
 **Oscillation 8.8% above the AC f0.** In calibration C1 returns to VCM, and its current (about 0.4 uA peak, by hand) flows into the 33 kOhm output of the VCM follower. The ripple reaches OTA1's reference input, which raises OTA1's effective Gm by a factor 1 + Gm R (about 1.15) in calibration only. OTA1 now senses VCM through a 10 MOhm, 18 pF low-pass (corner near 1 kHz), and the relay ladder and C1 keep the common VCM, so the ripple cancels at OTA2's input. The osc bench (`signoff sim signoff/diptune.toml osc --corner typ`) moved from +8.8% to -0.26%.
 
-## Mode switch
+## Simulation
 
-**Transients stopped with 'timestep too small' at comparator edges.** The ring, osc and calib transients stopped at random comparator edges, most often at slow_cold, whatever the maximum step, integration method, solver or tolerance. The relay, kick and damping switches were 0.3 um transmission gates, which at slow_cold (1.08 V, VCM near 0.59 V) are barely on at mid-rail. At 2 um (NMOS) and 4 um (PMOS) they stopped far less often in a deck of the mode switch alone (driven by a behavioural comparator, and not kept in the project), but the whole circuit still stopped now and then, as it also did with the comparator, the VCM generator or the bias block swapped for ideal parts. The cause inside ngspice was not found. The command benches therefore repeat a run that stops this way with the maximum step scaled by 0.85 and then 0.7, and take figures only from a run that completes.
+**Transients stopped with 'timestep too small' at comparator edges.** The osc and calib transients stopped at random comparator edges, and the old benches repeated such runs with a smaller step. The stops were found in the simulator, not in the circuit. With `set ngdebug`, the operating point of the analog core already shows Newton iterates in which every node is NaN (reported as 'node iref is nan', iref being the first node checked), which gmin stepping recovers from. In a transient, a step across a comparator edge that fails to converge is cut to an eighth and tried again, and the kit's OSDI devices (PSP and r3_cmc) start the new attempt from the last, failed iterate in CKTrhsOld (ngspice's osdiload.c passes it as the previous solution) rather than from the last accepted point, as the built-in devices do through their predicted states. One failed step therefore fails every smaller one, down to 2.5e-19 s, and the node named is only the first one checked. Runs of the analog core alone (mode pins from sources, 400 us from the kick, no mismatch) narrowed this down, each still stopping in at least one run: KLU and a current-steering relay (three corners each), plain resistors in place of every rppd and rhigh (three corners), gear of order 1, gmin of 1e-10, itl4 of 500 and a reltol of 1e-3 (slow_cold each), and no rshunt (slow_cold and typ). The comparator's reference moved off VCM together with decoupled bias lines ran through at three corners with the first comparator, but the core stopped again at typ and fast_hot with the comparator of this build. A relay made of ideal controlled conductances ran through (first build at slow_cold and typ, this build at typ), and so did this build's core with a maximum step of 20 or 50 ns (typ and slow_cold, one run each). The osc and calib benches now limit the step to 20 ns, which keeps every step across a comparator edge converging on its first attempt, and no run is repeated. The osc bench then ran at typ with 4 mismatch samples, at slow_cold and at fast_hot with no stop (`signoff sim signoff/diptune.toml osc --corner CORNER`). The 1 pF on the bias block's PMOS gate and 0.5 pF on the ladder's mirror gates that were added while this was chased are kept, because bias lines shared by switching blocks want them anyway.
 
 ## Comparator
 
-**Hysteresis taken out on a wrong lead.** While the 'timestep too small' stops were chased, the comparator's cross-coupled load (ratio 1.22, about 1.8 mV of hysteresis) was cut to 0.8 of the diodes, which removes the latch. The stops went on, so the latch was not their cause. The comparator stays without hysteresis, for the reason the datasheet gives, and its delay fell from 211 ns to 107 ns (comparator bench, `signoff sim signoff/diptune.toml comparator --corner typ`).
+**Hysteresis taken out on a wrong lead.** While the 'timestep too small' stops were chased, the comparator's cross-coupled load (ratio 1.22, about 1.8 mV of hysteresis) was cut to 0.8 of the diodes, which removes the latch. The stops went on, so the latch was not their cause. The comparator now has hysteresis again, from switched mirror units (below).
+
+**The relay stopped in mismatch samples.** Two of four osc mismatch samples at typ never finished the first count window, because OTA1's offset (sigma 46 mV then) moved OUT's DC off VCM, where the comparator's threshold was, and the oscillation stayed on one side. The comparator now takes its threshold from OUT itself: a follower on OUT drives one input directly and the other through two RC sections (8 MOhm rhigh and 5 pF each), so OUT sees only a gate and the follower's offset is common to both inputs.
+
+**Hysteresis stuck in a middle state.** A first version switched one mirror unit between the two sides from o3 and o4. While both switches conducted, x1 and x2 were shorted and the comparator sat with o2 at 0.58 V and its output low despite 55 mV of overdrive. The NMOS mirror is now a 20-unit diode against 19 fixed units and 2 units that o2 alone switches onto x2, which gives trip ratios of 21/20 and 19/20 and about 4.5 mV at every corner.
+
+**Delay of 270 to 360 ns.** A 0.5 uA tail and the Miller capacitance of a wide second-stage device were too slow. The tail is now 1 uA and the device 1 um by 0.5 um (175 ns at typ).
+
+**Output overshoot to 1.70 V and -0.44 V.** A long-channel output inverter driven by a fast one coupled through its gate-drain capacitance. The driving inverter is now slow and the output devices narrow and long, which gives 2 ns edges with about 7% overshoot.
+
+## Mid-rail reference
+
+**VCM moved from 0.487 to 0.597 V over corners.** The old follower's Vsg and the divider's I R both moved with process and temperature, which left 3 mV of margin above a 0.2 V signal peak at slow_cold. The level is now a ratio of the supply, taken from a divider of equal rhigh segments, and a two-stage amplifier copies it to VCM, so only the amplifier's offset remains (0.6 mV sigma).
+
+**Phase margin of 48 degrees in the first amplifier.** The pole of a long 2 um by 16 um NMOS mirror and the output pole with the filter's load were too close. A 0.1 uA tail, a 1 um by 8 um mirror and 2 pF of compensation give about 70 degrees.
+
+**A mismatch spread three times too large.** A trial subcircuit that took its sizes as parameter expressions gave about three times the mismatch spread of the netlist with written-out values, with identical nominal results. The cause was not found, and every mismatch figure comes from netlists with written-out sizes.
+
+## DC servos
+
+**OUT and node A far from mid-rail at slow_cold.** With mismatch, OUT sat 70 mV (sigma) and node A 107 mV (sigma) off VCM at slow_cold (offset bench, 8 samples, first build), because OUT carries OTA1's offset and A carries OTA2's. Two slow servos now hold them on the mid-rail divider: one on OTA1's reference input through the 10 MOhm, 18 pF low-pass, and one on the input of the VCM amplifier, which moves the damping tap and the relay ladder and so node A. Each integrates about 15 nS onto about 20 pF and crosses unity near 110 Hz, far below 38 kHz.
+
+**No sub-nanoampere NMOS mirror.** A 1:N NMOS mirror into the servo's integrator failed, because long sg13_lv NMOS carry about 15 nA per square at zero Vgs at 70 C. The diodes now run at 20 nA, and their copies sit on a raised source to divide the current by about 70.
+
+**Servo output resistance of 5 GOhm.** Long NMOS in weak inversion have an Early voltage of only about 3 V. The NMOS copy is now cascoded (about 160 GOhm at typ).
+
+**Servo bias spread from 23 to 32 nA.** A 0.16 um by 16 um mirror device moved with the narrow-width effect. It is now 0.5 um by 64 um (18.7 to 20.7 nA).
+
+## OTA, second design
+
+**Input offset of 46 mV sigma.** A gate-by-gate sensitivity run put most of it in the log loads, the second pair and the NMOS mirror, each multiplied by the pre-stage attenuation of about 11. A first redesign cut the attenuation to 3.3 (offset sigma 10 mV), but its compression at 120 mV reached 0.78% at fast_hot, because the input devices' 2/gm1 was a third of R5. With the servos in place the attenuation went back up to about 10, with larger log loads, pair and mirrors, which gives 0.05 to 0.2% compression and an offset sigma of 13 to 15 mV that the servos remove.
+
+**PMOS current collapsed in wide fingers.** A 30 um PMOS fold source carried 0.7 uA instead of 1.6 uA. Ratios are now built from equal fingers.
+
+**Cascoded PMOS diode in triode.** In weak inversion (Vsg of 0.31 V) the mirror diode had no room for a cascode, which was removed.
+
+**Log-load current drifted by -32% and +23% over corners.** It was the difference of two mirrors at different drain voltages. The half tails now follow a lift loop in which a replica of one fold unit sets the current.
+
+**Booster ringing with 57% overshoot.** A plain Vgs booster spread 0.14 V over corners, and the level-shifted booster that replaced it had a pole at the level-shift node. Smaller level-shift and booster gates and a 54 fF cmim on the booster node give no overshoot (booster bench).
+
+**Gm phase lag of about 7 mrad.** The larger devices loaded the mirror nodes, and a PMOS gate-capacitance lead alone did not track the lag over corners. Three gate capacitors on the R5 source nodes, of different types, now add up to a lead that does (phase -0.01, -0.03 and -0.26 mrad at typ, slow_cold and fast_hot, ota bench).
+
+**Gm common-mode range of 0.1 V.** The half tails' output conductance moved the log-load current, and rppd moves with its potential to the substrate. The lift loop and long half tails, whose shunt across R5 offsets the rppd effect, give 0.3 V or more.
+
+**f0 at code 63 of 42.3 kHz at slow_cold.** The ota bench's estimate Gm/(2 pi 19 pF) read 51 kHz, but it leaves out the capacitors' wcs corner and the loading of the filter, about 17% in all. 22% of the lift sink now comes from the fold replica, and Gm at typ is set to 4.6 uS (44.4 kHz at slow_cold, ac bench).
 
 ## Open
 
-**The relay stops in mismatch samples.** In the sign-off run's osc bench, two of four mismatch samples at typ never finish the first count window, and OUT sits about 86 mV below VCM in one of them. The OTA's input offset has a sigma of 46 mV with mismatch (`signoff sim signoff/diptune.toml ota --corner typ --samples 6`), mostly from the small output mirror devices (1.5 um by 1 um), which were kept small for the Gm phase. OTA1's offset moves OUT's DC by as much, and the comparator, which compares OUT with VCM, then sees the oscillation on one side only. The planned fix compares OUT with a low-passed copy of itself instead of VCM, which takes the offset out of the calibration without loading OUT. Until then the row osc_error_mismatch stays open.
-
+**Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner.
