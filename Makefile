@@ -1,16 +1,19 @@
 PDK ?= ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 PYTHON ?= python3
 
 LEAVES := ota_core dac_switch dac_array comparator mode_switch vcm_gen bias servo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUTS := build/gds/dac_array.gds
 
-.PHONY: all netlists test unit-test signoff calibrate crossings plots clean
+.PHONY: all netlists layouts test unit-test signoff calibrate crossings plots layout-plot clean
 
-all: netlists cosim
+all: netlists layouts cosim
 
 netlists: $(NETLISTS)
 
@@ -20,6 +23,14 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/$* $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/xschem/$* --tcl 'set undo_type memory' $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
+
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	test -s $@
 
 include logic.mk
 
@@ -55,6 +66,10 @@ plots: all
 	test -f $(CALIB_RAW) || { echo "run make calibrate first"; exit 1; }
 	signoff sim signoff/diptune.toml ac --corner typ --samples 0
 	$(PYTHON) scripts/plot_datasheet.py $(AC_RUN)/ac_ends.raw $(AC_RUN)/ac_near.raw $(CALIB_RAW) doc
+
+# the layout's picture for the documents, outside CI
+layout-plot: build/gds/dac_array.gds
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py $< doc/dac_array.png
 
 clean:
 	rm -rf build

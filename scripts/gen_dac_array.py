@@ -4,7 +4,8 @@ from pathlib import Path
 
 UNIT_WIDTH = 0.6
 UNIT_LENGTH = 34
-DUMMIES = 8
+# the drawn ring around 33 rows of 3 units
+DUMMIES = 35 * 5 - 99
 COLUMNS = 12
 PITCH_X = 260
 PITCH_Y = 220
@@ -34,7 +35,7 @@ def units():
         for index in range(2 ** bit):
             yield f"MB{bit}U{index}", f"d{bit}", "idac", f"unit of bit {bit}"
     for index in range(DUMMIES):
-        yield f"MDUMMY{index}", "vss", "vss", "dummy, edge of the array"
+        yield f"MDUMMY{index}", "vss", "vss", "dummy of the ring, every pin on vss"
 
 
 def schematic():
