@@ -2,7 +2,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac_array.tcl
 
 drc off
-snap internal
 cellname rename (UNNAMED) dac_array
 
 proc rect {layer x1 y1 x2 y2} {
@@ -16,7 +15,7 @@ set length 34
 set rows 33
 set columns 3
 set pitch_x 36.2
-set pitch_y 1.6
+set pitch_y 1.4
 
 # every unit carries one M3 track of each net over its gate
 set tracks {vss d0 d1 d2 d3 d4 d5 dbase idac}
@@ -82,7 +81,7 @@ foreach pair $pairs {
 # Dummies are drawn exactly as active units, with gate and drain landing on the
 # vss track, so the ring gives every active unit the same neighbours.
 proc unit {x y drain_net gate_net column} {
-    global diff_x1 diff_x2 gate_x1 gate_x2 diff_y1 diff_y2 tracks track_width
+    global diff_x1 diff_x2 gate_x1 gate_x2 diff_y1 diff_y2 tracks
 
     rect ndiff [expr {$x + $diff_x1}] [expr {$y + $diff_y1}] [expr {$x + $diff_x2}] [expr {$y + $diff_y2}]
     rect poly [expr {$x + $gate_x1}] [expr {$y + $diff_y1 - 0.18}] [expr {$x + $gate_x2}] [expr {$y + $diff_y2 + 0.38}]
