@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, by hand calculation and short numerical models of the biquad, the R string and the relay loop. A second pass over the same plan followed. Each row below is a failing case that the review showed, with the fix that the design carries and the test or run that now covers it. Rows R1 to R10 come from the first pass and rows S1 to S3 from the second. The status column says what the current build runs.
+The architecture was reviewed before any circuit was drawn, by hand calculation and short numerical models of the biquad, the R string and the relay loop. A second pass over the same plan followed. Each row below is a failing case that the review showed, with the fix that the design carries and the test or run that now covers it. Rows R1 to R10 come from the first pass and rows S1 to S3 from the second. Rows R11 to R19 come from a third pass, made after the first whole circuit had run on transistors, over its waveforms, netlists and figures. The status column says what the current build runs.
 
 .. list-table::
    :header-rows: 1
@@ -35,18 +35,18 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
    * - R5
      - With a fixed relay level the oscillation amplitude follows (32 + code), up to 0.26 V, and 1.2% of Gm compression per OTA at 173 mV would move the oscillation by -1.8%.
      - serious
-     - Relay level of about 1.25 mV so that the amplitude stays within 60 to 120 mV at every deciding code, and Gm compression of 0.3% or less at the largest calibration amplitude. The comparator has no hysteresis, so it adds no hysteresis lag (the datasheet gives the reason this is safe).
+     - Relay level of about 1.25 mV so that the amplitude stays within 60 to 120 mV at every deciding code, and Gm compression of 0.3% or less at the largest calibration amplitude. The comparator's hysteresis (R12) adds a lag of under 0.1% over two periods.
      - osc bench prints amplitude_mv, own row osc_amplitude; ota bench prints compression_pct, own row ota_compression at slow_cold; model rows at codes 0, 32 and 63 (model not built yet).
    * - R6
      - The watchdog covered only a calibration with no edge at all. One relay flip followed by silence left the logic waiting forever with the damping open.
      - serious
      - The watchdog restarts at every synchronised comparator edge and fires after 150 cycles without one. The first firing repeats the kick, the second or a total of 5 ms restores code 32 with cal_fault.
-     - logic test cases: no edge, one edge then silence, edges stopping mid-search. With mismatch the OTA offset (sigma 46 mV, ota bench with 6 mismatch samples) is far above the 8 mV of this case, and the osc bench's mismatch samples show the relay stopping; the watchdog then ends the calibration with cal_fault. Comparing OUT with a low-passed copy of itself is the open fix (row osc_error_mismatch, pending).
+     - logic test cases: no edge, one edge then silence, edges stopping mid-search. The relay stopping under mismatch (R11) is closed by the comparator's own reference and the DC servos, and the osc bench's mismatch samples (row osc_error_mismatch) cover it.
    * - R7
      - The calibrated-error budget left out DAC DNL. At fast_hot the 38 kHz code sits on the b4 carry, and 0.5 LSB of DNL brings the sum to 2.98%.
      - minor
      - DNL term added to the budget, oscillation offset held to 0.5%, units sized for 1.5% sigma.
-     - dac_array row dnl with 8 samples (array not drawn yet); model rows (not built yet).
+     - dac_array row dnl with 8 samples on the extracted array; model rows (not built yet).
    * - R8
      - The supply budget had no room for the cascode bias, a folded pre-stage or the output mirrors, and the logic's current is invisible to d_cosim.
      - minor
@@ -77,3 +77,48 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - serious
      - The model bench must sweep the f0 scale across one full code step at each corner, with 0.5 LSB of DNL and several clock phases, and report the worst error.
      - not built yet: listed as pending with the model.
+   * - R11
+     - The OTA's input offset (sigma 46 mV in the first build) moved OUT's DC off VCM, where the comparator's threshold was, so the oscillation stayed on one side and 3 of 4 osc mismatch samples gave no figure. The same offsets took the swing margin at OUT and A at slow_cold.
+     - serious
+     - The comparator takes its threshold from OUT's own DC (R16). The pre-stage's attenuation and the mirrors were resized (offset sigma 13 to 15 mV), and two slow DC servos hold OUT and node A on the mid-rail divider. Each servo integrates about 15 nS on 2 pF and reaches its node through 160 MOhm of rppd and a large capacitor, so its unity crossing lies near 110 Hz.
+     - locked row osc_error_mismatch; own rows out_offset and a_offset (three sigma of 8 samples at slow_cold, offset bench), hd3_mismatch (8 samples at slow_cold) and servo_loop (servo bench, phase margin at every corner).
+   * - R12
+     - The comparator's hysteresis had been removed, so noise at a slow crossing could give a burst of edges.
+     - serious
+     - Switched mirror units give a trip ratio of 21/20 and 19/20, about 4.5 mV of hysteresis at every corner.
+     - own row comparator_hysteresis (2 to 8 mV) and comparator_delay at every corner; rows osc_error.
+   * - R13
+     - Transients stopped with 'timestep too small' at comparator edges, and one mismatch sample failed at every retried step.
+     - serious
+     - The cause lies in the simulator: after a rejected step ngspice starts the kit's OSDI devices from the failed Newton iterate, so one failed step across a comparator edge fails every smaller one (design failures, Simulation). The osc and calib benches limit the step to 20 ns, and no run is retried. The kit's standard cells sit between the d_cosim bridges and the core, and a standard-cell input takes comp_out.
+     - every osc and calib run in the sign-off run completes on its first attempt, at every corner and mismatch sample.
+   * - R14
+     - The gain sat 0.7 to 0.9 dB below 20 dB, and every mismatch sample lay above the typical figure.
+     - minor
+     - The ac bench's search took code 30, 0.6 kHz from 38 kHz, at typ. It now widens until two codes bracket 38 kHz (design failures, Benches). The damping string was then retrimmed for 20 dB with the 1 kOhm source.
+     - rows gain and gain_mismatch.
+   * - R15
+     - The cascode boosters and the lift loop of the output mirrors are feedback amplifiers whose stability was not shown.
+     - minor
+     - Each loop is stepped in the booster bench, and the VCM amplifier and the servos are shown too.
+     - own rows booster_step, booster_a_step and lift_step (overshoot at every corner), vcm_step and servo_loop.
+   * - R16
+     - An rppd low-pass on OUT as the comparator's reference would load OUT, lowering the gain at slow_cold to about 17 dB, and moving the oscillation when switched in only during calibration.
+     - serious
+     - An NMOS follower on OUT drives both comparator inputs, one through two RC sections of 8 MOhm rhigh and 5 pF, so OUT sees only a gate. The follower is biased in both modes, so OUT's load does not change at the mode switch.
+     - rows gain, bandwidth and osc_error with the follower in place.
+   * - R17
+     - Strong-inversion mirrors narrow OUT's window at 1.08 V below the 0.4 V signal swing, and weak-inversion mirrors large enough for a small offset break the phase budget.
+     - serious
+     - The output stacks stay in weak inversion. The offset is reduced where it is made and removed by the servos (R11), so the devices need not be sized for it.
+     - rows ota_phase, ota_compression, hd3, hd3_mismatch, and the offset rows of R11.
+   * - R18
+     - VCM sat near 0.59 V at slow_cold, leaving 10 mV of margin above a 0.2 V signal peak.
+     - serious
+     - VCM is 0.46 of the supply, taken from a divider of equal rhigh segments and copied by a two-stage amplifier, so it sits at the window's centre at slow_cold.
+     - own rows vcm_level (VCM against 0.46 vdd at every corner), out_margin_low and out_margin_high (ota bench, 50 mV or more beyond a 0.2 V peak at slow_cold), and the offset rows of R11.
+   * - R19
+     - The dummy ring, the standard cells and the extracted capacitance add devices, and a retried calibration would double CI's longest run.
+     - serious
+     - No run is retried. Every transient but the full calibration stays under about 1 ms and stops once its figure is known, and the full calibration at slow_cold and fast_hot is left to a make target.
+     - CI's wall time is given in the README.

@@ -15,7 +15,9 @@ STDCELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 # cut, so one failed step across a comparator edge ends the run with 'timestep too small';
 # a 20 ns limit keeps every such step converging on its first attempt
 SWITCHING_STEP = "20n"
-ERRORS = re.compile(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
+# when Newton, gmin and source stepping all fail, ngspice takes a 10 us transient from rest as
+# the operating point, which leaves the servos where they started, so that counts as a failure
+ERRORS = re.compile(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*transient op started.*|"
                     r".*no such vector.*|.*could not find.*|.*unknown subckt.*|.*can't find.*)$")
 
 
