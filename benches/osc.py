@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""First count window of a calibration at code 32 against the small-signal f0 at code 32."""
+"""First count window of a calibration at code 32 against the small-signal f0 at code 32.
+
+With --powerup the run starts from rest, with the supply rising over 5 us and cal_en at 20 us."""
 
 import sys
 from pathlib import Path
@@ -17,17 +19,18 @@ LIMIT = 1.5e-3
 
 
 def main():
+    powerup = "--powerup" in sys.argv[1:]
     run = Run()
     f0 = tuning.f0_at(run, "ac_code32", 32)
 
     # stop as soon as b5 is decided, since b4 is set for the next trial either way
-    circuit = whole(run.vdd, TARGET_COUNT, CAL_EN, rsrc=tuning.source_resistance())
-    control = ["save v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en)",
+    circuit = whole(run.vdd, TARGET_COUNT, CAL_EN, rsrc=tuning.source_resistance(), powerup=powerup)
+    control = ["save v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en) v(xdut.xcore.mid)",
                f"stop when v(code4) > {run.vdd / 2}",
-               f"tran 0.2u {LIMIT:.6g} 0 {SWITCHING_STEP}", "write osc.raw v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en)"]
+               f"tran 0.2u {LIMIT:.6g} 0 {SWITCHING_STEP}{' uic' if powerup else ''}", "write osc.raw v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en) v(xdut.xcore.mid)"]
     run.simulate("osc", circuit, control)
     plot = rawfile.last(run.folder / "osc.raw", "Transient")
-    time, out, comparator, code4 = (plot[name] for name in ("time", "v(out)", "v(xdut.comp_out)", "v(code4)"))
+    time, out, comparator, code4, mid = (plot[name] for name in ("time", "v(out)", "v(xdut.comp_out)", "v(code4)", "v(xdut.xcore.mid)"))
     decided = rising_edges(time, code4, run.vdd / 2)
     if not decided:
         raise BenchError(f"the first window did not end within {LIMIT * 1e3:g} ms")
@@ -44,6 +47,9 @@ def main():
     figure("first_count_us", (decided[0] - CAL_EN) * 1e6)
     figure("amplitude_mv", 1e3 * (np.max(swing) - np.min(swing)) / 2)
     figure("comparator_edges", len(edges))
+    # the transient is never repeated, so a figure at all means it ran through on its first attempt
+    figure("retries", 0)
+    figure("out_dc_mv", 1e3 * (np.mean(swing) - np.mean(mid[inside])))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ xota2 vdd vss a inn2 out ipre2 idac2 b5 b4 b3 b2 b1 b0 ota
 * out is held on mid through ota1's reference, and node a through vcm, which sets the tap and
 * the relay ladder; each loop crosses unity near 100 hz, and the low-pass on ota1's reference
 * keeps its 38 khz ripple off ota1
+* the servo integrators and this low-pass return to mid rather than vss, so that their nodes
+* rise with mid at power-up and the loops need not slew before the first count
 xservo1 vdd vss mid out iserv1 sout servo
 xservo2 vdd vss mid a iserv2 seta servo
 xrqa sout rqa vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
@@ -26,10 +28,10 @@ xrqm rql rqm vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqn rqm rqn vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqo rqn rqo vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqp rqo vref vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
-xcqa vref vss cap_cmim w=54.7u l=54.7u
-xcqb vref vss cap_cmim w=54.7u l=54.7u
-xcqc vref vss cap_cmim w=54.7u l=54.7u
-xcqd vref vss cap_cmim w=54.7u l=54.7u
+xcqa vref mid cap_cmim w=54.7u l=54.7u
+xcqb vref mid cap_cmim w=54.7u l=54.7u
+xcqc vref mid cap_cmim w=54.7u l=54.7u
+xcqd vref mid cap_cmim w=54.7u l=54.7u
 
 * damping and relay switches
 xmode vdd vss osc_en kick relay vcm inp tap c1p inn2 ilad mode_switch

@@ -21,7 +21,7 @@ xrsm rsl rsm vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrsn rsm rsn vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrso rsn rso vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrsp rso set vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
-xcs set vss cap_cmim w=54.7u l=54.7u
+xcs set mid cap_cmim w=54.7u l=54.7u
 xfilter vdd vss inp out vcm mid osc_en kick comp_out ipre1 idac1 ipre2 idac2 ilad iserv1 iserv2 seta b5 b4 b3 b2 b1 b0 biquad
 xcomp vdd vss out comp_en icomp comp_out comparator
 .ends diptune_core

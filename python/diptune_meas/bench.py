@@ -134,20 +134,25 @@ def logic_models(vdd):
     ]
 
 
-def whole(vdd, target, cal_en_at, inp_tran="", rsrc=1000.0):
-    """diptune with its logic, a 1 MHz clock, reset released at 5 us and a rising cal_en."""
+def whole(vdd, target, cal_en_at, inp_tran="", rsrc=1000.0, powerup=False):
+    """diptune with its logic, a 1 MHz clock, reset released at 5 us and a rising cal_en.
+
+    With powerup the supply and the source's DC rise from zero over the first 5 us, for a run
+    from rest (tran with uic)."""
     bits = [(target >> bit) & 1 for bit in range(9, -1, -1)]
     if not 0 <= target < 1024:
         raise BenchError(f"target {target} does not fit 10 bits")
     edge = 5e-9
+    supply = f"pwl(0 0 5u {vdd:.4g})" if powerup else "{vdd}"
+    source = "vsrc src 0 pwl(0 0 5u 0.6)" if powerup else "vsrc src 0 dc 0.6"
     lines = [
-        "vvdd vdd 0 {vdd}",
+        f"vvdd vdd 0 {supply}",
         "* reference current, with the output resistance of a cascoded source",
         "iiref 0 iref dc 1u",
         "rref iref 0 100meg",
         "cref iref 0 0.5p",
         "* input from the preamplifier through its source resistance",
-        f"{inp_tran or 'vsrc src 0 dc 0.6'}",
+        f"{inp_tran or source}",
         f"rsrc src inp {rsrc}",
         "* clock, reset and enable through driver resistance into the logic's input load",
         f"vclk clk_drive 0 pulse(0 {vdd} 0.5u {edge} {edge} {0.5e-6 - edge:.9g} 1u)",

@@ -55,7 +55,7 @@ Every test (logic, measurement scripts, netlists) and the sign-off run on each c
 
 ## Requirements
 
-ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Python 3 with numpy, scipy and pytest (matplotlib for `make plots`), and the IHP SG13G2 PDK under `$PDK_ROOT`. The sign-off tool `signoff` judges the design against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, with every unmet row and every part not built yet listed in `signoff/pending`.
+ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Python 3 with numpy, scipy, pytest and klayout (matplotlib for `make plots`), and the IHP SG13G2 PDK under `$PDK_ROOT`. The sign-off tool `signoff` judges the design against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, with every unmet row and every part not built yet listed in `signoff/pending`.
 
 ## Documents
 

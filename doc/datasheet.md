@@ -10,7 +10,7 @@ diptune is a second-order bandpass filter centred on 38 kHz with 20 dB of gain, 
 | iref | input | 1 uA reference current, sunk by the IP |
 | inp | input | filter input, AC-coupled by C1, 20 mV peak nominal, source resistance 1 kOhm or less |
 | out | output | filter output, DC at VCM, load 1 pF |
-| vcm | output | mid-rail reference, for probing only |
+| vcm | output | mid-rail reference (0.46 of the supply), for probing only |
 | clk | input | 1 MHz |
 | rst_n | input | asynchronous reset, active low |
 | cal_en | input | a rising edge starts a calibration |
@@ -28,13 +28,19 @@ In normal mode OTA1 integrates the difference between OUT and VCM onto node A, w
 
 where Rt = R1 + R2, Go is the OTAs' output conductance referred to OUT and Rs the source resistance at inp. OTA1's output current returns through C1 into the source, which is the Gm^2 Rs term. At 1 kOhm it costs 0.35 dB of gain at typ against a 50 ohm source (rows gain and gain_low_source of the sign-off run), and a source above 1 kOhm is not supported. In calibration C1 is switched off inp, so Rs does not enter the oscillator's Q_osc = w0 C2 Rt.
 
-OTA1 takes VCM through a 10 MOhm, 18 pF low-pass, so that no current on VCM reaches its reference input. The R string is a compensated divider. R2 is a distributed RC line at 38 kHz, and two cmim capacitors across it bring the tap within 2 mrad of OUT at the typical corner.
+The R string is a compensated divider. R2 is a distributed RC line at 38 kHz, and two cmim capacitors across it bring the tap within 3 mrad of OUT at the typical corner.
+
+### DC servos
+
+OUT's DC would otherwise be VCM plus OTA1's input offset, and node A's DC VCM plus OTA2's, because each OTA integrates onto its node. Two slow servos hold both on mid, a divider tap at 0.46 of the supply, which is the centre of the OTAs' window at the lowest supply. Servo 1 compares OUT with mid and drives OTA1's reference input through a 160 MOhm, 18 pF low-pass, which also keeps the filter's signal off that input. Servo 2 compares node A with mid and moves the input of the VCM amplifier through a second 160 MOhm low-pass, which shifts VCM and so the damping tap and the relay ladder. Each servo integrates about 15 nS onto 2 pF and its loop crosses unity near 110 Hz with about 89 degrees of phase margin, so the gain at 38 kHz is not changed.
+
+The servos' capacitors return to mid, so their nodes rise with the supply at power-up and the loops have only the offsets left to remove. A calibration can therefore start as soon as the supply and the reset are good (row osc_error_powerup).
 
 ## Calibration
 
-A rising edge on `cal_en` starts a calibration. The logic sets the oscillation mode at code 32, which opens the damping path and connects OTA2's inverting input to the relay node K. C1 is switched from inp to VCM at the same time, so the input is disconnected from the filter and a signal on it cannot pull the oscillation. For the first 4 clock cycles K is held about 50 mV below VCM (the kick), which starts the oscillation. The comparator then compares OUT with VCM and sets K to VCM - a while OUT is high and VCM + a while it is low, a feedback in phase with OUT whose only loss is the R string.
+A rising edge on `cal_en` starts a calibration. The logic sets the oscillation mode at code 32, which opens the damping path and connects OTA2's inverting input to the relay node K. C1 is switched from inp to VCM at the same time, so the input is disconnected from the filter and a signal on it cannot pull the oscillation. For the first 4 clock cycles K is held about 50 mV below VCM (the kick), which starts the oscillation. The comparator then compares OUT with its own DC and sets K to VCM - a while OUT is high and VCM + a while it is low, a feedback in phase with OUT whose only loss is the R string.
 
-The comparator has no hysteresis. At the calibration amplitude (72 mV at typ in the osc bench) OUT crosses VCM at 2 pi f A, about 17 mV/us, so the input passes through 0.1 mV of noise in about 6 ns, far less than the comparator's delay of 107 ns (comparator bench at typ), and the logic counts edges only after its two-flop synchroniser.
+The comparator takes its threshold from OUT itself. A follower on OUT drives one input directly and the other through two RC sections (8 MOhm and 5 pF each), so the threshold is OUT's own DC and the follower's offset is common to both inputs. OUT sees only the follower's gate, which is biased in both modes. The comparator has about 4.5 mV of hysteresis, so noise at a crossing cannot give a burst of edges, and the logic counts edges only after its two-flop synchroniser.
 
 For each bit from b5 down, the logic discards 2 comparator periods and counts clock cycles over the next 8. A count above the target means the filter is slow, so the bit is kept. After b0 the logic compares the counts of the two codes that bracket the target, latches the nearer, and restores normal mode. `cal_done` rises 0.5 ms later, when the ring-down of the restore is below 1 mV.
 

@@ -66,6 +66,10 @@ Each entry gives what failed, its cause and the fix.
 
 **Servo bias spread from 23 to 32 nA.** A 0.16 um by 16 um mirror device moved with the narrow-width effect. It is now 0.5 um by 64 um (18.7 to 20.7 nA).
 
+**Operating points off by hundreds of millivolts in some mismatch samples.** At a code carry (47 to 48 in one sample at slow_cold) Newton's method, gmin stepping and source stepping all failed, and ngspice then took its fallback, a 10 us transient from rest, as the operating point. That left both servos near 0 V, and the ac search went on from a state with VCM at 47 mV. Only one bench noticed (a response peak at the sweep's end). The servo outputs see about 160 GOhm, so a voltage tolerance of 1 uV asked for currents of a few femtoamperes there. A vntol of 10 uV settles every one of these operating points directly (hd3 and ac benches at slow_cold with 8 samples), and a bench whose log shows the fallback now fails.
+
+**Servos far from their set point after power-up.** The integrating capacitors of both servos, the 18 pF of OTA1's reference low-pass and the 4.5 pF at the VCM amplifier's input returned to vss, so at power-up every one of them started at 0 V and the servos had to slew at about 0.15 V/ms. In a run from rest at typ (an exploratory deck, not kept) OUT was still 0.41 V below mid 3 ms after the supply rose, so a calibration started at power-up would have run with the filter far outside its window. These capacitors now return to mid (the servo's own set-point input), so their nodes rise with mid, and the same run put OUT 47 mV and A 92 mV below mid at 0.45 ms. The osc_powerup bench runs the first count window from rest.
+
 ## OTA, second design
 
 **Input offset of 46 mV sigma.** A gate-by-gate sensitivity run put most of it in the log loads, the second pair and the NMOS mirror, each multiplied by the pre-stage attenuation of about 11. A first redesign cut the attenuation to 3.3 (offset sigma 10 mV), but its compression at 120 mV reached 0.78% at fast_hot, because the input devices' 2/gm1 was a third of R5. With the servos in place the attenuation went back up to about 10, with larger log loads, pair and mirrors, which gives 0.05 to 0.2% compression and an offset sigma of 13 to 15 mV that the servos remove.
