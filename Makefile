@@ -53,16 +53,18 @@ calibrate: all
 	signoff sim signoff/diptune.toml calib --corner typ | tee build/calibrate.log
 	$(PYTHON) scripts/record_calibration.py build/calibrate.log doc/calibration.md
 
-# each block's shortest bench at the corner crossings, outside CI
+# each block's shortest bench at the corner crossings, outside CI; the corners run side by side,
+# one ngspice thread each, with a run folder each
 CROSSING_BENCHES := ota booster comparator servo vcm offset idd ring ac
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 
 crossings: all
 	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	@for corner in $(CROSSING_CORNERS); do ( for bench in $(CROSSING_BENCHES); do \
 		echo "$$bench at $$corner"; \
-		signoff sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
-	done; done
+		signoff sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	done ) & done; wait
 	$(PYTHON) scripts/record_crossings.py build/crossings doc/crossings.md
 
 # the datasheet's curves, from an ac run and the raw file of the last make calibrate
