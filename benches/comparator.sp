@@ -60,7 +60,9 @@ cout2 out2 0 10f
 .control
 set num_threads=1
 save v(vdd) v(inp1) v(inp2) v(out1) v(out2) v(xoff.f) v(xoff.ref) v(xmid.f) v(xmid.ref) i(vvdd)
-tran 10n 600u 0 20n
+* a step across a comparator edge that fails to converge fails every smaller one (design failures,
+* Simulation); 20 ns stopped at one edge at ff, 1.08 V, 70 C, so the step here is held to 10 ns
+tran 10n 600u 0 10n
 let half = 0.5 * mean(v(vdd))
 let twin = 20u + 4 / 38k
 

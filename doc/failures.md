@@ -36,6 +36,8 @@ Each entry gives what failed, its cause and the fix.
 
 **Transients stopped with 'timestep too small' at comparator edges.** The osc and calib transients stopped at random comparator edges, and the old benches repeated such runs with a smaller step. The stops were found in the simulator, not in the circuit. With `set ngdebug`, the operating point of the analog core already shows Newton iterates in which every node is NaN (reported as 'node iref is nan', iref being the first node checked), which gmin stepping recovers from. In a transient, a step across a comparator edge that fails to converge is cut to an eighth and tried again, and the kit's OSDI devices (PSP and r3_cmc) start the new attempt from the last, failed iterate in CKTrhsOld (ngspice's osdiload.c passes it as the previous solution) rather than from the last accepted point, as the built-in devices do through their predicted states. One failed step therefore fails every smaller one, down to 2.5e-19 s, and the node named is only the first one checked. Runs of the analog core alone (mode pins from sources, 400 us from the kick, no mismatch) narrowed this down, each still stopping in at least one run: KLU and a current-steering relay (three corners each), plain resistors in place of every rppd and rhigh (three corners), gear of order 1, gmin of 1e-10, itl4 of 500 and a reltol of 1e-3 (slow_cold each), and no rshunt (slow_cold and typ). The comparator's reference moved off VCM together with decoupled bias lines ran through at three corners with the first comparator, but the core stopped again at typ and fast_hot with the comparator of this build. A relay made of ideal controlled conductances ran through (first build at slow_cold and typ, this build at typ), and so did this build's core with a maximum step of 20 or 50 ns (typ and slow_cold, one run each). The osc and calib benches now limit the step to 20 ns, which keeps every step across a comparator edge converging on its first attempt, and no run is repeated. The osc bench then ran at typ with 4 mismatch samples, at slow_cold and at fast_hot with no stop (`signoff sim signoff/diptune.toml osc --corner CORNER`). The 1 pF on the bias block's PMOS gate and 0.5 pF on the ladder's mirror gates that were added while this was chased are kept, because bias lines shared by switching blocks want them anyway.
 
+**Comparator bench stopped at a corner crossing.** At ff, 1.08 V, 70 C with passives bcs (`make crossings`), the comparator bench with its 20 ns step limit stopped with 'timestep too small' at a comparator edge at 184.6 us, the same simulator fault as above in the comparator alone. The same deck ran through with a 10 ns and with a 5 ns limit (hysteresis 4.68 mV, delay 164 ns, run by hand on the deck that the failed run left), and the bench now holds its step to 10 ns. The osc bench, with its 20 ns limit, ran through at all four crossings on its first attempt.
+
 ## Comparator
 
 **Hysteresis taken out on a wrong lead.** While the 'timestep too small' stops were chased, the comparator's cross-coupled load (ratio 1.22, about 1.8 mV of hysteresis) was cut to 0.8 of the diodes, which removes the latch. The stops went on, so the latch was not their cause. The comparator now has hysteresis again, from switched mirror units (below).
@@ -58,7 +60,7 @@ Each entry gives what failed, its cause and the fix.
 
 ## DC servos
 
-**OUT and node A far from mid-rail at slow_cold.** With mismatch, OUT sat 70 mV (sigma) and node A 107 mV (sigma) off VCM at slow_cold (offset bench, 8 samples, first build), because OUT carries OTA1's offset and A carries OTA2's. Two slow servos now hold them on the mid-rail divider: one on OTA1's reference input through the 10 MOhm, 18 pF low-pass, and one on the input of the VCM amplifier, which moves the damping tap and the relay ladder and so node A. Each integrates about 15 nS onto about 20 pF and crosses unity near 110 Hz, far below 38 kHz.
+**OUT and node A far from mid-rail at slow_cold.** With mismatch, OUT sat 70 mV (sigma) and node A 107 mV (sigma) off VCM at slow_cold (offset bench, 8 samples, first build), because OUT carries OTA1's offset and A carries OTA2's. Two slow servos now hold them on the mid-rail divider: one on OTA1's reference input through the 10 MOhm, 18 pF low-pass, and one on the input of the VCM amplifier, which moves the damping tap and the relay ladder and so node A. Each integrates about 15 nS onto 2 pF, reaches its node through an 11 MOhm rppd line (with 18 pF for servo 1 and 4.5 pF for servo 2), and crosses unity near 110 Hz, far below 38 kHz.
 
 **No sub-nanoampere NMOS mirror.** A 1:N NMOS mirror into the servo's integrator failed, because long sg13_lv NMOS carry about 15 nA per square at zero Vgs at 70 C. The diodes now run at 20 nA, and their copies sit on a raised source to divide the current by about 70.
 
