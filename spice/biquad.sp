@@ -8,8 +8,10 @@ xota2 vdd vss a inn2 out ipre2 idac2 b5 b4 b3 b2 b1 b0 ota
 * out is held on mid through ota1's reference, and node a through vcm, which sets the tap and
 * the relay ladder; each loop crosses unity near 100 hz, and the low-pass on ota1's reference
 * keeps its 38 khz ripple off ota1
-* the servo integrators and this low-pass return to mid rather than vss, so that their nodes
-* rise with mid at power-up and the loops need not slew before the first count
+* the servo integrators and this low-pass are split between vdd and vss in the ratio of mid,
+* 0.46 to 0.54, so that their nodes rise with mid at power-up and the loops need not slew before
+* the first count; returned to mid itself they carried the servos' 38 khz current into mid's
+* 1.4 mohm divider, and the ripple reached ota1's reference and vcm
 xservo1 vdd vss mid out iserv1 sout servo
 xservo2 vdd vss mid a iserv2 seta servo
 xrqa sout rqa vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
@@ -28,10 +30,11 @@ xrqm rql rqm vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqn rqm rqn vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqo rqn rqo vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqp rqo vref vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
-xcqa vref mid cap_cmim w=54.7u l=54.7u
-xcqb vref mid cap_cmim w=54.7u l=54.7u
-xcqc vref mid cap_cmim w=54.7u l=54.7u
-xcqd vref mid cap_cmim w=54.7u l=54.7u
+* 18 pF in all, 0.462 of it to vdd
+xcqa vref vdd cap_cmim w=52.5u l=52.5u
+xcqb vref vdd cap_cmim w=52.5u l=52.5u
+xcqc vref vss cap_cmim w=56.6u l=56.6u
+xcqd vref vss cap_cmim w=56.6u l=56.6u
 
 * damping and relay switches
 xmode vdd vss osc_en kick relay vcm inp tap c1p inn2 ilad mode_switch

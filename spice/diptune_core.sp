@@ -21,7 +21,9 @@ xrsm rsl rsm vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrsn rsm rsn vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrso rsn rso vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrsp rso set vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
-xcs set mid cap_cmim w=54.7u l=54.7u
+* 4.5 pF, 0.46 of it to vdd, so that set starts at mid's ratio at power-up (see the servos in biquad)
+xcsh set vdd cap_cmim w=37.1u l=37.1u
+xcsl set vss cap_cmim w=40.2u l=40.2u
 xfilter vdd vss inp out vcm mid osc_en kick comp_out ipre1 idac1 ipre2 idac2 ilad iserv1 iserv2 seta b5 b4 b3 b2 b1 b0 biquad
 xcomp vdd vss out comp_en icomp comp_out comparator
 .ends diptune_core

@@ -153,10 +153,14 @@ C {lab_pin.sym} 3020 30 0 1 {name=l73 lab=out}
 C {lab_pin.sym} 2980 0 0 0 {name=l74 lab=pm}
 C {lab_pin.sym} 3020 -30 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 3020 0 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 3300 300 0 0 {name=CINT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-T {about 2 pF, returned to the set point so the output starts there at power-up} 3320 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 300 0 0 {name=CINTH model=cap_cmim w=24.4u l=24.4u m=1 spiceprefix=X}
+T {about 2 pF with CINTL, 0.46 of it to vdd like the set point, so the output starts there at power-up;
+returned to the set point itself, the servo's 38 kHz current rippled the set point} 3320 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3300 270 0 1 {name=l77 lab=out}
-C {lab_pin.sym} 3300 330 0 1 {name=l78 lab=inp}
+C {lab_pin.sym} 3300 330 0 1 {name=l78 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 3700 300 0 0 {name=CINTL model=cap_cmim w=26.4u l=26.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 270 0 1 {name=l78b lab=out}
+C {lab_pin.sym} 3700 330 0 1 {name=l78c lab=vss}
 C {capa.sym} 0 1150 0 0 {name=C1 m=1 value=3f}
 C {lab_pin.sym} 0 1120 0 0 {name=l79 lab=tail}
 C {lab_pin.sym} 0 1180 0 0 {name=l80 lab=vss}

@@ -70,7 +70,9 @@ Each entry gives what failed, its cause and the fix.
 
 **Operating points off by hundreds of millivolts in some mismatch samples.** At a code carry (47 to 48 in one sample at slow_cold) Newton's method, gmin stepping and source stepping all failed, and ngspice then took its fallback, a 10 us transient from rest, as the operating point. That left both servos near 0 V, and the ac search went on from a state with VCM at 47 mV. Only one bench noticed (a response peak at the sweep's end). The servo outputs see about 160 GOhm, so a voltage tolerance of 1 uV asked for currents of a few femtoamperes there. A vntol of 10 uV settles every one of these operating points directly (hd3 and ac benches at slow_cold with 8 samples), and a bench whose log shows the fallback now fails.
 
-**Servos far from their set point after power-up.** The integrating capacitors of both servos, the 18 pF of OTA1's reference low-pass and the 4.5 pF at the VCM amplifier's input returned to vss, so at power-up every one of them started at 0 V and the servos had to slew at about 0.15 V/ms. In a run from rest at typ (an exploratory deck, not kept) OUT was still 0.41 V below mid 3 ms after the supply rose, so a calibration started at power-up would have run with the filter far outside its window. These capacitors now return to mid (the servo's own set-point input), so their nodes rise with mid, and the same run put OUT 47 mV and A 92 mV below mid at 0.45 ms. The osc_powerup bench runs the first count window from rest.
+**Servos far from their set point after power-up.** The integrating capacitors of both servos, the 18 pF of OTA1's reference low-pass and the 4.5 pF at the VCM amplifier's input returned to vss, so at power-up every one of them started at 0 V and the servos had to slew at about 0.15 V/ms. In a run from rest at typ (an exploratory deck, not kept) OUT was still 0.41 V below mid 3 ms after the supply rose, so a calibration started at power-up would have run with the filter far outside its window. These capacitors were then returned to mid (the servo's own set-point input), so their nodes rose with mid, and the same run put OUT 47 mV and A 92 mV below mid at 0.45 ms. The osc_powerup bench runs the first count window from rest.
+
+**Tap phase of 84 mrad at typ and the gain 0.7 dB high, from ripple on mid.** With those capacitors returned to mid, the servos' 38 kHz output current (about 15 nS times OUT's and A's swing) flowed through them into mid, a 1.4 MOhm divider tap with 1 pF, and the ripple reached OTA1's reference through its 18 pF and VCM through the 4.5 pF at the amplifier's input. VCM returns R1, so the tap took the ripple, which the ac bench read as a tap phase of 84 mrad at typ (141 mrad at ss, 1.32 V, 0 C), with the gain at 20.87 dB and the bandwidth at 3.40 kHz. The pending tap_phase row hid it, because it was already open. Returning the capacitors to vss brought the tap back to -2.8 mrad and the gain to 20.14 dB (ac bench at typ). Each capacitor is now split between vdd and vss in mid's ratio, 0.46 to 0.54, so its node still starts at the set point at power-up while the servos' current goes to the rails; the ac bench at typ gives the same -2.79 mrad and 20.14 dB.
 
 ## OTA, second design
 
