@@ -73,7 +73,10 @@ CALIB_RAW := build/signoff/diptune.sim.calib/spec/calib/typ/calib.raw
 
 plots: all
 	test -f $(CALIB_RAW) || { echo "run make calibrate first"; exit 1; }
-	signoff sim signoff/diptune.toml ac --corner typ --samples 0
+	@# the rows' verdicts are the sign-off run's business; the plots need only the raw files, which
+	@# are tested for, since an open row (tap_phase) makes signoff sim exit non-zero
+	-signoff sim signoff/diptune.toml ac --corner typ --samples 0
+	test -f $(AC_RUN)/ac_ends.raw && test -f $(AC_RUN)/ac_near.raw
 	$(PYTHON) scripts/plot_datasheet.py $(AC_RUN)/ac_ends.raw $(AC_RUN)/ac_near.raw $(CALIB_RAW) doc
 
 # the layout's picture for the documents, outside CI

@@ -5,14 +5,14 @@ through `signoff sim signoff/diptune.toml calib --corner typ`: the whole circuit
 with the calibration logic in d_cosim, at the typical corner (tt, 1.2 V, 27 C), target count 211,
 1 kOhm source and a 20 mV tone at 40 kHz on the source while the filter oscillates.
 
-Run of 2026-12-25 on commit 24d19ed.
+Run of 2026-12-25 on commit ea74c25.
 
 | figure | value |
 |---|---|
 | latched code | 29 |
-| small-signal f0 at the latched code | 38.06 kHz |
-| error against 38.0 kHz | 0.1719 % |
-| enable to latched code | 1.849 ms |
-| enable to cal_done | 2.349 ms |
-| output ringing at cal_done | 0.4087 mV |
+| small-signal f0 at the latched code | 38.04 kHz |
+| error against 38.0 kHz | 0.0983 % |
+| enable to latched code | 1.853 ms |
+| enable to cal_done | 2.353 ms |
+| output ringing at cal_done | 0.5612 mV |
 | cal_range | 0 |
