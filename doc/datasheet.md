@@ -34,7 +34,7 @@ The R string is a compensated divider. R2 is a distributed RC line at 38 kHz, an
 
 OUT's DC would otherwise be VCM plus OTA1's input offset, and node A's DC VCM plus OTA2's, because each OTA integrates onto its node. Two slow servos hold both on mid, a divider tap at 0.46 of the supply, which is the centre of the OTAs' window at the lowest supply. Servo 1 compares OUT with mid and drives OTA1's reference input through an 11 MOhm, 18 pF low-pass, which also keeps the filter's signal off that input. Servo 2 compares node A with mid and moves the input of the VCM amplifier through a second 11 MOhm low-pass with 4.5 pF, which shifts VCM and so the damping tap and the relay ladder. Each servo integrates about 15 nS onto 2 pF and its loop crosses unity near 110 Hz with about 89 degrees of phase margin, so the gain at 38 kHz is not changed.
 
-The servos' capacitors are each split between vdd and vss in mid's ratio, 0.46 to 0.54, so their nodes rise with the supply at power-up as mid does, and the loops have only the offsets left to remove. A calibration can therefore start as soon as the supply and the reset are good (row osc_error_powerup).
+The servos' capacitors are each split between vdd and vss in mid's ratio, 0.46 to 0.54, so their nodes rise with the supply at power-up as mid does, and the loops have only the offsets left to remove. At typ and fast_hot a calibration can therefore start as soon as the supply and the reset are good (row osc_error_powerup). At slow_cold it cannot yet: after power-up the filter falls into a rail-to-rail limit cycle near 23.5 kHz, in normal mode as well as in calibration, and the first count is 25% low (see Limitations).
 
 ## Calibration
 
