@@ -55,7 +55,7 @@ calibrate: all
 
 # each block's shortest bench at the corner crossings, outside CI; the corners run side by side,
 # one ngspice thread each, with a run folder each
-CROSSING_BENCHES := ota booster comparator servo vcm offset idd ring ac osc
+CROSSING_BENCHES := ota booster comparator servo vcm offset idd ring ac osc osc_powerup
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 
 crossings: all
