@@ -81,7 +81,7 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - The OTA's input offset (sigma 46 mV in the first build) moved OUT's DC off VCM, where the comparator's threshold was, so the oscillation stayed on one side and 3 of 4 osc mismatch samples gave no figure. The same offsets took the swing margin at OUT and A at slow_cold.
      - serious
      - The comparator takes its threshold from OUT's own DC (R16). The pre-stage's attenuation and the mirrors were resized (offset sigma 13 to 15 mV), and two slow DC servos hold OUT and node A on the mid-rail divider. Each servo integrates about 15 nS on 2 pF and reaches its node through 11 MOhm of rppd and a cmim capacitor of 18 or 4.5 pF, so its unity crossing lies near 110 Hz.
-     - locked row osc_error_mismatch; own rows out_offset and a_offset (three sigma of 8 samples at slow_cold, offset bench), hd3_mismatch (8 samples at slow_cold) and servo_loop (servo bench, phase margin at every corner).
+     - locked row osc_error_mismatch; own rows out_offset and a_offset (three sigma of 8 samples at slow_cold, offset bench), hd3_mismatch (8 samples at slow_cold) and servo_loop (servo bench, phase margin at every corner); osc_error_powerup (the first count window from rest), met at typ and fast_hot and open at slow_cold, where the filter falls into a large-signal limit cycle after power-up (design failures, Open).
    * - R12
      - The comparator's hysteresis had been removed, so noise at a slow crossing could give a burst of edges.
      - serious

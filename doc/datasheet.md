@@ -56,34 +56,42 @@ The first 150-cycle silence repeats the kick. Reset leaves normal mode at code 3
 
 ## Characteristics
 
-The figures below come from the schematic netlists in the sign-off run (`signoff run signoff/diptune.toml`), except the VCM level and source resistance, which come from the vcm bench (`signoff sim signoff/diptune.toml vcm --corner typ`). The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF.
+The figures below come from the sign-off run that CI made of commit e3db3f1 (`signoff run signoff/diptune.toml` on a clean clone): schematic netlists of the blocks, with the tail-DAC array extracted from its layout in both OTAs, no mismatch unless a row says so. The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF.
 
 | parameter | typ | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| f0 at code 0 | 21.2 | 20.0 | 23.8 | kHz |
-| f0 at code 63 | 55.7 | 51.6 | 63.5 | kHz |
-| code nearest 38.0 kHz | 30 | 35 | 21 | |
-| f0 at that code | 38.61 | 38.48 | 38.01 | kHz |
-| peak gain | 19.54 | 19.30 | 19.34 | dB |
-| gain at 38.0 kHz | 19.15 | 19.07 | 19.34 | dB |
-| -3 dB bandwidth | 4.05 | 4.18 | 4.05 | kHz |
-| HD3 at 20 mV peak in | -74.8 | -66.9 | -75.7 | dBc |
-| OUT peak at 20 mV in | 183 | 178 | 185 | mV |
-| oscillation amplitude at code 32 | 71.7 | 69.1 | 82.5 | mV |
-| oscillation against AC f0 at code 32 | -0.20 | -0.06 | -0.39 | % |
-| enable to end of first count window | 451 | 487 | 397 | us |
-| ring-down by 40 dB after a restore | 422 | 374 | 383 | us |
-| OTA Gm at code 26 | 4.57 | 4.67 | 4.66 | uS |
-| OTA Gm phase at 38 kHz | -1.04 | -0.82 | -1.70 | mrad |
-| OTA output resistance | 326 | 266 | 98 | MOhm |
-| OTA input offset, no mismatch | 0.15 | 0.13 | 0.74 | mV |
-| supply current, normal mode | 25.2 | | | uA |
-| VCM | 0.550 | | | V |
-| VCM source resistance at 38 kHz | 29 | | | kOhm |
+| f0 at code 0 | 20.7 | 16.5 | 26.0 | kHz |
+| f0 at code 63 | 56.8 | 44.5 | 72.2 | kHz |
+| code nearest 38.0 kHz | 29 | 47 | 16 | |
+| f0 at that code | 38.04 | 37.88 | 38.39 | kHz |
+| peak gain | 20.14 | 19.89 | 20.21 | dB |
+| gain at 38.0 kHz | 20.14 | 19.88 | 20.03 | dB |
+| gain at 38.0 kHz from a 50 ohm source | 20.55 | 20.31 | 20.39 | dB |
+| -3 dB bandwidth | 3.71 | 3.82 | 3.70 | kHz |
+| HD3 at 20 mV peak in | -69.1 | -50.0 | -63.0 | dBc |
+| OUT peak at 20 mV in | 208 | 197 | 211 | mV |
+| oscillation amplitude at code 32 | 64.6 | 83.0 | 65.8 | mV |
+| oscillation against AC f0 at code 32 | -0.16 | -0.04 | -0.29 | % |
+| enable to end of first count window | 450 | 565 | 362 | us |
+| ring-down by 40 dB after a restore | 473 | 568 | 271 | us |
+| OTA Gm at codes 0, 26 and 63 | 2.62, 4.60, 7.20 | 2.39, 4.16, 6.44 | 2.83, 4.99, 7.89 | uS |
+| OTA Gm phase at 38 kHz, code 26 | -0.01 | -0.03 | -0.26 | mrad |
+| OTA output resistance | 618 | 489 | 593 | MOhm |
+| OTA input offset, no mismatch | 0.09 | 0.07 | 0.13 | mV |
+| OTA supply current | 7.38 | 6.94 | 7.83 | uA |
+| damping tap phase against OUT at 38 kHz | -2.8 | +35.5 | -45.9 | mrad |
+| DC servo loop: unity gain, phase margin | 108 Hz, 88.8 deg | 116 Hz, 88.5 deg | 104 Hz, 89.0 deg | |
+| comparator hysteresis | 4.64 | 4.34 | 4.55 | mV |
+| comparator delay | 176 | 185 | 167 | ns |
+| comparator current, calibration only | 2.17 | 1.90 | 2.50 | uA |
+| VCM | 0.552 | 0.496 | 0.607 | V |
+| VCM against 0.46 of the supply | -0.31 | -0.39 | -0.23 | mV |
+| VCM output impedance at 38 kHz | 15.9 | 15.3 | 18.0 | kOhm |
+| supply current, normal mode | 17.29 | | | uA |
 
-A full calibration on transistors at typ, with a 20 mV tone at 40 kHz on the source while the filter oscillates, latches code 29 (f0 of 38.07 kHz, +0.17%) 1.85 ms after `cal_en`, and `cal_done` follows at 2.35 ms with 0.41 mV of ringing left on OUT.
+With device mismatch (ac bench, 8 samples at each corner, of which the gain and bandwidth rows judge those at typ) the gain stays within 19.76 to 20.25 dB and the bandwidth within 3.58 to 3.85 kHz, f0 at code 63 is 43.34 kHz or more at slow_cold and f0 at code 0 26.67 kHz or less at fast_hot. The OTA's input offset (a sigma of 13 to 15 mV in the OTA's redesign, see the design failures) is removed by the servos: at slow_cold, OUT's DC lies within 3.69 mV of mid and node A's within 3.96 mV at three sigma of 8 samples (offset bench), and HD3 stays between -55.8 and -47.6 dBc in 8 samples. The oscillation against the AC f0 lies between -0.18% and -0.14% in 4 samples at typ.
 
-With device mismatch the OTA's input offset has a sigma of about 46 mV (ota bench with 6 mismatch samples at typ), which moves OUT's DC by as much. The gain and bandwidth hold in every mismatch sample, but the calibration does not yet, because the comparator references VCM (see the design failures).
+A full calibration on transistors at typ, with a 20 mV tone at 40 kHz on the source while the filter oscillates, latches code 29 (f0 of 38.04 kHz, +0.098%) 1.853 ms after `cal_en`, and `cal_done` follows at 2.353 ms with 0.56 mV of ringing left on OUT (`make calibrate`, run of commit c89478b, which has the same circuit as e3db3f1). The sign-off run's own calibration at typ (commit e3db3f1) gives the same: code 29, +0.098%, 1.854 ms to the latched code and 0.56 mV of ringing at cal_done.
 
 The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw files of the ac bench and of `make calibrate`.
 
@@ -91,6 +99,22 @@ The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw
 
 ![Full calibration at typ: OUT, the code and osc_en](calibration.png)
 
+## Tail-DAC unit array
+
+Each OTA's tail is an NMOS unit array (`dac_array`): 4 diode-connected reference units take idac, 32 base units are always on, and bits d5 to d0 switch 32, 16, 8, 4, 2 and 1 units, so the tail carries (32 + code) units. Every unit is 0.6 um by 34 um, so that the current mismatch of one unit stays near 1.5%. The layout is drawn by a Magic Tcl script (layout/dac_array.tcl) and built into GDS by `make`: 99 identical units on one pitch and in one orientation, in 33 rows of 3 columns, with every group placed in pairs mirrored through the array's centre (d0 takes the centre), a full ring of dummy units with their gates on vss, and one Metal3 track for each net over every unit. The schematic carries the same dummies, so LVS compares 175 devices.
+
+In the sign-off run of `signoff run signoff/dac_array.toml` in CI (commit e3db3f1) DRC finds no violation, LVS matches 175 devices and 9 ports, the extraction adds 1851 fF of wiring capacitance, and the array bench on the extracted netlist gives a worst DNL of 0.174 LSB in 8 mismatch samples at typ (limit 0.5 LSB), with an LSB of 19.0 to 19.3 nA. The array covers 10,722 um2. The project's own kit-rule script (scripts/kit_rules.py, run by `make test`) puts the farthest N+ region 17.9 um from a substrate tie (rule LU.b: 20 um) and no violation of the wide-metal spacing rules: M1.e and M3.e find no neighbour within their spacing of a wide line, and the array has no Metal2, Metal4 or Metal5 line wide enough for their rules, nor any line wider than 10 um. The diptune configuration simulates this extracted array in both OTAs.
+
+![Tail-DAC unit array, drawn by layout/dac_array.tcl (make layout-plot)](dac_array.png)
+
 ## Supply current
 
-The two OTAs take most of the 25.2 uA of the sign-off run's idd bench. The bias block, the VCM follower and its divider, and the reference branch take the rest. The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply.
+The whole circuit takes 17.29 uA in normal mode at typ (idd bench in the sign-off run), of which the two OTAs take 14.8 uA (7.38 uA each, ota bench). The bias block, the VCM amplifier and its divider (1.32 uA, vcm bench), the two servos (0.1 uA each) and the reference branch take the rest. The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply.
+
+## Limitations
+
+- **Power-up at slow_cold.** From rest at ss, 1.08 V, 0 C, with the source's DC rising with the supply, the filter falls into a rail-to-rail limit cycle near 23.5 kHz, already in normal mode, and a calibration started then counts it: the first count window lies 24.96% below the AC f0 (osc_powerup bench in the sign-off run of commit e3db3f1). At typ and fast_hot the same bench is met (+0.03% and -0.05%). The row is open in `signoff/pending`, and the design failures record the attempts.
+- **Damping tap phase.** The compensated R string holds the tap within 2.8 mrad of OUT at typ only (+35.5 mrad at slow_cold, -45.9 mrad at fast_hot). The gain, bandwidth and oscillation rows, which it feeds, are met at every corner.
+- **Calibration on transistors** runs at typ only. The real-number model that is to cover every corner, and its sweep of the f0 scale, are not built yet.
+- **Logic supply current** is not simulated, because d_cosim carries no supply.
+
