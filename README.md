@@ -70,7 +70,7 @@ The project's own rows from the design reviews (ota, booster, servo, vcm, compar
 | oscillation against AC f0 from rest at power-up | within 1.5% | +0.03% | -24.96% | -0.05% | open at slow_cold |
 | damping tap phase against OUT at 38 kHz | within 2 mrad | -2.79 mrad | +35.5 mrad | -45.9 mrad | open |
 
-Open: the power-up row at slow_cold, where the filter falls into a rail-to-rail limit cycle near 23.5 kHz after the supply rises, already in normal mode, and the tap phase, which no cmim trim holds over corners (about 0.004% of f0 per mrad; the oscillation rows, which it feeds, are met). Both are recorded with their three attempts in the design failures. The planted circuit fault (the R string's grading capacitor landed on the tap) is caught by the gain row, 16.56 dB at slow_cold. The real-number model, the logic bench around it, the reset test and the OpenROAD flow are not built yet, and their rows stay open. `signoff/pending` lists each with its reason.
+Open: the power-up row at slow_cold, where the filter falls into a rail-to-rail limit cycle near 23.5 kHz after the supply rises, already in normal mode (at the corner crossings too, wherever the transistors are ss), and the tap phase, which no cmim trim holds over corners (about 0.004% of f0 per mrad; the oscillation rows, which it feeds, are met). Both are recorded with their three attempts in the design failures. The planted circuit fault (the R string's grading capacitor landed on the tap) is caught by the gain row, 16.56 dB at slow_cold. The real-number model, the logic bench around it, the reset test and the OpenROAD flow are not built yet, and their rows stay open. `signoff/pending` lists each with its reason.
 
 The tail-DAC array (`signoff run signoff/dac_array.toml`): DRC clean, LVS matches 175 devices and 9 ports, 1851 fF of extracted wiring, 10,722 um2, and its planted layout fault (the centre unit wired to d1) is caught by LVS. The project's kit-rule script finds the farthest N+ region 17.9 um from a substrate tie (LU.b, 20 um) and no wide-metal spacing violation.
 

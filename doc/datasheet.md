@@ -113,7 +113,7 @@ The whole circuit takes 17.29 uA in normal mode at typ (idd bench in the sign-of
 
 ## Limitations
 
-- **Power-up at slow_cold.** From rest at ss, 1.08 V, 0 C, with the source's DC rising with the supply, the filter falls into a rail-to-rail limit cycle near 23.5 kHz, already in normal mode, and a calibration started then counts it: the first count window lies 24.96% below the AC f0 (osc_powerup bench in the sign-off run of commit e3db3f1). At typ and fast_hot the same bench is met (+0.03% and -0.05%). The row is open in `signoff/pending`, and the design failures record the attempts.
+- **Power-up at slow_cold.** From rest at ss, 1.08 V, 0 C, with the source's DC rising with the supply, the filter falls into a rail-to-rail limit cycle near 23.5 kHz, already in normal mode, and a calibration started then counts it: the first count window lies 24.96% below the AC f0 (osc_powerup bench in the sign-off run of commit e3db3f1). At typ and fast_hot the same bench is met (+0.03% and -0.05%). At the corner crossings (`make crossings`) it appears at both crossings with ss transistors and at neither with ff. The row is open in `signoff/pending`, and the design failures record the attempts.
 - **Damping tap phase.** The compensated R string holds the tap within 2.8 mrad of OUT at typ only (+35.5 mrad at slow_cold, -45.9 mrad at fast_hot). The gain, bandwidth and oscillation rows, which it feeds, are met at every corner.
 - **Calibration on transistors** runs at typ only. The real-number model that is to cover every corner, and its sweep of the f0 scale, are not built yet.
 - **Logic supply current** is not simulated, because d_cosim carries no supply.

@@ -74,7 +74,7 @@ Each entry gives what failed, its cause and the fix.
 
 **Servos far from their set point after power-up.** The integrating capacitors of both servos, the 18 pF of OTA1's reference low-pass and the 4.5 pF at the VCM amplifier's input returned to vss, so at power-up every one of them started at 0 V and the servos had to slew at about 0.15 V/ms. In a run from rest at typ (an exploratory deck, not kept) OUT was still 0.41 V below mid 3 ms after the supply rose, so a calibration started at power-up would have run with the filter far outside its window. These capacitors were then returned to mid (the servo's own set-point input), so their nodes rose with mid, and the same run put OUT 47 mV and A 92 mV below mid at 0.45 ms. The osc_powerup bench runs the first count window from rest.
 
-**Tap phase of 84 mrad at typ and the gain 0.7 dB high, from ripple on mid.** With those capacitors returned to mid, the servos' 38 kHz output current (about 15 nS times OUT's and A's swing) flowed through them into mid, a 1.4 MOhm divider tap with 1 pF, and the ripple reached OTA1's reference through its 18 pF and VCM through the 4.5 pF at the amplifier's input. VCM returns R1, so the tap took the ripple, which the ac bench read as a tap phase of 84 mrad at typ (141 mrad at ss, 1.32 V, 0 C), with the gain at 20.87 dB and the bandwidth at 3.40 kHz. The pending tap_phase row hid it, because it was already open. Returning the capacitors to vss brought the tap back to -2.8 mrad and the gain to 20.14 dB (ac bench at typ). Each capacitor is now split between vdd and vss in mid's ratio, 0.46 to 0.54, so its node still starts at the set point at power-up while the servos' current goes to the rails; the ac bench at typ gives the same -2.79 mrad and 20.14 dB.
+**Tap phase of 84 mrad at typ and the gain 0.7 dB high, from ripple on mid.** With those capacitors returned to mid, the servos' 38 kHz output current (about 15 nS times OUT's and A's swing) flowed through them into mid, a 1.4 MOhm divider tap with 1 pF, and the ripple reached OTA1's reference through its 18 pF and VCM through the 4.5 pF at the amplifier's input. VCM returns R1, so the tap took the ripple, which the ac bench read as a tap phase of 84 mrad at typ (141 mrad at ss, 1.32 V, 0 C in `make crossings` on commit fa926a3), with the gain at 20.87 dB and the bandwidth at 3.40 kHz. The pending tap_phase row hid it, because it was already open. Returning the capacitors to vss brought the tap back to -2.8 mrad and the gain to 20.14 dB (ac bench at typ). Each capacitor is now split between vdd and vss in mid's ratio, 0.46 to 0.54, so its node still starts at the set point at power-up while the servos' current goes to the rails; the ac bench at typ gives the same -2.79 mrad and 20.14 dB.
 
 ## OTA, second design
 
@@ -96,6 +96,6 @@ Each entry gives what failed, its cause and the fix.
 
 ## Open
 
-**Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner.
+**Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 873fecf) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.7 and -49.3 mrad with bcs, and osc_error is met at all four (-0.32% to -0.02%).
 
-**Limit cycle after power-up at slow_cold.** The osc_powerup bench (supply and source rising over 5 us, reset at 5 us, cal_en at 20 us) gives -24.9% at slow_cold in the sign-off run of commit ea74c25, with OUT swinging from 0.03 to 1.05 V at 23.6 kHz, and it is met at typ (+0.01%) and fast_hot. At ss, 1.08 V, 0 C the bias and the OTAs take about 15 us to come up, OUT is still at 0.23 V when cal_en rises, and the first count sees a slewing oscillation rather than the relay's. It is not the calibration that starts it: with cal_en moved to 200 us and to 400 us (the bench's deck run by hand) the filter already swings rail to rail in normal mode before cal_en, and keeps doing so in calibration (-25.0% both times). Three attempts on the start state are recorded: the servo capacitors returned to mid (-24.8%, the design of commit 212582d), split between vdd and vss in mid's ratio (-24.95%), and C2 split the same way so that OUT starts at mid's ratio (-24.94%). None moves the figure, because the cycle is a large-signal one: once the OTAs slew, the damping through OTA2 no longer acts, and the slewing lag sustains the swing. The fix wants the filter's large-signal behaviour at the low supply (the OTAs' slew against their linear range, or a clamp that restores the damping), and the row stays pending with its best figure, -24.8%.
+**Limit cycle after power-up at slow_cold.** The osc_powerup bench (supply and source rising over 5 us, reset at 5 us, cal_en at 20 us) gives -24.9% at slow_cold in the sign-off run of commit ea74c25, with OUT swinging from 0.03 to 1.05 V at 23.6 kHz, and it is met at typ (+0.01%) and fast_hot. At ss, 1.08 V, 0 C the bias and the OTAs take about 15 us to come up, OUT is still at 0.23 V when cal_en rises, and the first count sees a slewing oscillation rather than the relay's. It is not the calibration that starts it: with cal_en moved to 200 us and to 400 us (the bench's deck run by hand) the filter already swings rail to rail in normal mode before cal_en, and keeps doing so in calibration (-25.0% both times). Three attempts on the start state are recorded: the servo capacitors returned to mid (-24.8%, the design of commit 212582d), split between vdd and vss in mid's ratio (-24.95%), and C2 split the same way so that OUT starts at mid's ratio (-24.94%). None moves the figure, because the cycle is a large-signal one: once the OTAs slew, the damping through OTA2 no longer acts, and the slewing lag sustains the swing. The fix wants the filter's large-signal behaviour at the low supply (the OTAs' slew against their linear range, or a clamp that restores the damping), and the row stays pending with its best figure, -24.8%. At the corner crossings (`make crossings`, run of commit 873fecf) the cycle appears at both ss crossings, -35.4% at 1.32 V with wcs passives and -38.2% at 1.08 V with bcs passives, and not at the two ff crossings (+0.02% and +0.07%), so it follows the slow transistors rather than the supply.
