@@ -30,13 +30,13 @@ Each entry gives what failed, its cause and the fix.
 
 ## Filter
 
-**Oscillation 8.8% above the AC f0.** In calibration C1 returns to VCM, and its current (about 0.4 uA peak, by hand) flows into the 33 kOhm output of the VCM follower. The ripple reaches OTA1's reference input, which raises OTA1's effective Gm by a factor 1 + Gm R (about 1.15) in calibration only. OTA1 now senses VCM through a 10 MOhm, 18 pF low-pass (corner near 1 kHz), and the relay ladder and C1 keep the common VCM, so the ripple cancels at OTA2's input. The osc bench (`signoff sim signoff/diptune.toml osc --corner typ`) moved from +8.8% to -0.26%.
+**Oscillation 8.8% above the AC f0.** In calibration C1 returns to VCM, and its current (about 0.4 uA peak, estimated from C1 and the swing) flows into the 33 kOhm output of the VCM follower. The ripple reaches OTA1's reference input, which raises OTA1's effective Gm by a factor 1 + Gm R (about 1.15) in calibration only. OTA1 now senses VCM through a 10 MOhm, 18 pF low-pass (corner near 1 kHz), and the relay ladder and C1 keep the common VCM, so the ripple cancels at OTA2's input. The osc bench (`signoff sim signoff/diptune.toml osc --corner typ`) moved from +8.8% to -0.26%.
 
 ## Simulation
 
 **Transients stopped with 'timestep too small' at comparator edges.** The osc and calib transients stopped at random comparator edges, and the old benches repeated such runs with a smaller step. The stops were found in the simulator, not in the circuit. With `set ngdebug`, the operating point of the analog core already shows Newton iterates in which every node is NaN (reported as 'node iref is nan', iref being the first node checked), which gmin stepping recovers from. In a transient, a step across a comparator edge that fails to converge is cut to an eighth and tried again, and the kit's OSDI devices (PSP and r3_cmc) start the new attempt from the last, failed iterate in CKTrhsOld (ngspice's osdiload.c passes it as the previous solution) rather than from the last accepted point, as the built-in devices do through their predicted states. One failed step therefore fails every smaller one, down to 2.5e-19 s, and the node named is only the first one checked. Runs of the analog core alone (mode pins from sources, 400 us from the kick, no mismatch) narrowed this down, each still stopping in at least one run: KLU and a current-steering relay (three corners each), plain resistors in place of every rppd and rhigh (three corners), gear of order 1, gmin of 1e-10, itl4 of 500 and a reltol of 1e-3 (slow_cold each), and no rshunt (slow_cold and typ). The comparator's reference moved off VCM together with decoupled bias lines ran through at three corners with the first comparator, but the core stopped again at typ and fast_hot with the comparator of this build. A relay made of ideal controlled conductances ran through (first build at slow_cold and typ, this build at typ), and so did this build's core with a maximum step of 20 or 50 ns (typ and slow_cold, one run each). The osc and calib benches now limit the step to 20 ns, which keeps every step across a comparator edge converging on its first attempt, and no run is repeated. The osc bench then ran at typ with 4 mismatch samples, at slow_cold and at fast_hot with no stop (`signoff sim signoff/diptune.toml osc --corner CORNER`). The 1 pF on the bias block's PMOS gate and 0.5 pF on the ladder's mirror gates that were added while this was chased are kept, because bias lines shared by switching blocks want them anyway.
 
-**Comparator bench stopped at a corner crossing.** At ff, 1.08 V, 70 C with passives bcs (`make crossings`), the comparator bench with its 20 ns step limit stopped with 'timestep too small' at a comparator edge at 184.6 us, the same simulator fault as above in the comparator alone. The same deck ran through with a 10 ns and with a 5 ns limit (hysteresis 4.68 mV, delay 164 ns, run by hand on the deck that the failed run left), and the bench now holds its step to 10 ns. The osc bench, with its 20 ns limit, ran through at all four crossings on its first attempt.
+**Comparator bench stopped at a corner crossing.** At ff, 1.08 V, 70 C with passives bcs (`make crossings`), the comparator bench with its 20 ns step limit stopped with 'timestep too small' at a comparator edge at 184.6 us, the same simulator fault as above in the comparator alone. The same deck ran through with a 10 ns and with a 5 ns limit (hysteresis 4.68 mV, delay 164 ns: the deck that the failed run left, run again with ngspice outside the bench), and the bench now holds its step to 10 ns. The osc bench, with its 20 ns limit, ran through at all four crossings on its first attempt.
 
 ## Comparator
 
@@ -98,4 +98,4 @@ Each entry gives what failed, its cause and the fix.
 
 **Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 873fecf) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.7 and -49.3 mrad with bcs, and osc_error is met at all four (-0.32% to -0.02%).
 
-**Limit cycle after power-up at slow_cold.** The osc_powerup bench (supply and source rising over 5 us, reset at 5 us, cal_en at 20 us) gives -24.9% at slow_cold in the sign-off run of commit ea74c25, with OUT swinging from 0.03 to 1.05 V at 23.6 kHz, and it is met at typ (+0.01%) and fast_hot. At ss, 1.08 V, 0 C the bias and the OTAs take about 15 us to come up, OUT is still at 0.23 V when cal_en rises, and the first count sees a slewing oscillation rather than the relay's. It is not the calibration that starts it: with cal_en moved to 200 us and to 400 us (the bench's deck run by hand) the filter already swings rail to rail in normal mode before cal_en, and keeps doing so in calibration (-25.0% both times). Three attempts on the start state are recorded: the servo capacitors returned to mid (-24.8%, the design of commit 212582d), split between vdd and vss in mid's ratio (-24.95%), and C2 split the same way so that OUT starts at mid's ratio (-24.94%). None moves the figure, because the cycle is a large-signal one: once the OTAs slew, the damping through OTA2 no longer acts, and the slewing lag sustains the swing. The fix wants the filter's large-signal behaviour at the low supply (the OTAs' slew against their linear range, or a clamp that restores the damping), and the row stays pending with its best figure, -24.8%. At the corner crossings (`make crossings`, run of commit 873fecf) the cycle appears at both ss crossings, -35.4% at 1.32 V with wcs passives and -38.2% at 1.08 V with bcs passives, and not at the two ff crossings (+0.02% and +0.07%), so it follows the slow transistors rather than the supply.
+**Limit cycle after power-up at slow_cold.** The osc_powerup bench (supply and source rising over 5 us, reset at 5 us, cal_en at 20 us) gives -24.9% at slow_cold in the sign-off run of commit ea74c25, with OUT swinging from 0.03 to 1.05 V at 23.6 kHz, and it is met at typ (+0.01%) and fast_hot. At ss, 1.08 V, 0 C the bias and the OTAs take about 15 us to come up, OUT is still at 0.23 V when cal_en rises, and the first count sees a slewing oscillation rather than the relay's. It is not the calibration that starts it: with cal_en moved to 200 us and to 400 us (the bench's deck with cal_en moved, run with ngspice outside the bench) the filter already swings rail to rail in normal mode before cal_en, and keeps doing so in calibration (-25.0% both times). Three attempts on the start state are recorded: the servo capacitors returned to mid (-24.8%, the design of commit 212582d), split between vdd and vss in mid's ratio (-24.95%), and C2 split the same way so that OUT starts at mid's ratio (-24.94%). None moves the figure, because the cycle is a large-signal one: once the OTAs slew, the damping through OTA2 no longer acts, and the slewing lag sustains the swing. The fix wants the filter's large-signal behaviour at the low supply (the OTAs' slew against their linear range, or a clamp that restores the damping), and the row stays pending with its best figure, -24.8%. At the corner crossings (`make crossings`, run of commit 873fecf) the cycle appears at both ss crossings, -35.4% at 1.32 V with wcs passives and -38.2% at 1.08 V with bcs passives, and not at the two ff crossings (+0.02% and +0.07%), so it follows the slow transistors rather than the supply.
