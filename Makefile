@@ -33,6 +33,8 @@ build/gds/%.gds: layout/%.tcl
 	test -s $@
 
 include logic.mk
+include model.mk
+include flow.mk
 
 unit-test:
 	$(PYTHON) -m pytest -q tests
@@ -49,9 +51,18 @@ kit-rules: layouts
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
+# the three corners run side by side, one ngspice thread each, with a run folder each
+CALIBRATION_CORNERS := typ slow_cold fast_hot
+
 calibrate: all
-	signoff sim signoff/diptune.toml calib --corner typ | tee build/calibrate.log
-	$(PYTHON) scripts/record_calibration.py build/calibrate.log doc/calibration.md
+	@mkdir -p build/calibrate
+	@echo "run of $$(date -u +%F) on commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')" > build/calibrate/run.txt
+	@for corner in $(CALIBRATION_CORNERS); do \
+		echo "calib at $$corner"; \
+		signoff sim signoff/diptune.toml calib --corner $$corner --samples 0 -j 1 --out build/calibrate/$$corner \
+			> build/calibrate/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/record_calibration.py doc/calibration.md build/calibrate/run.txt $(CALIBRATION_CORNERS:%=build/calibrate/%.log)
 
 # each block's shortest bench at the corner crossings, outside CI; the corners run side by side,
 # one ngspice thread each, with a run folder each
@@ -69,7 +80,7 @@ crossings: all
 
 # the datasheet's curves, from an ac run and the raw file of the last make calibrate
 AC_RUN := build/signoff/diptune.sim.ac/spec/ac/typ
-CALIB_RAW := build/signoff/diptune.sim.calib/spec/calib/typ/calib.raw
+CALIB_RAW := build/calibrate/typ/spec/calib/typ/calib.raw
 
 plots: all
 	test -f $(CALIB_RAW) || { echo "run make calibrate first"; exit 1; }

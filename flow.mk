@@ -1,0 +1,5 @@
+.PHONY: flow
+
+# the same run as the flow bench, outside sign-off
+flow:
+	bash flow/run.sh build/flow

@@ -1,0 +1,358 @@
+`timescale 1ns / 1ps
+
+module tb_logic;
+
+  localparam real CLOCK_NS    = 1000.0;
+  localparam real LATCH_MS    = 5.0;
+  localparam real RINGDOWN_US = 500.0;
+  localparam real KICK_US     = 4.0;
+  localparam real WATCHDOG_US = 150.0;
+  localparam real TIMEOUT_US  = 5000.0;
+  localparam int  TARGET      = 211;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       cal_en = 1'b0;
+  logic [9:0] target = 10'(TARGET);
+  logic [5:0] code;
+  logic       osc_en, kick, comp_en, cal_done, cal_range, cal_fault;
+  wire        comp_out;
+
+  diptune_cal dut (.*);
+
+  diptune_model model (
+    .osc_en,
+    .kick,
+    .comp_en,
+    .code,
+    .comp_out,
+    .f0_hz(),
+    .osc_hz(),
+    .gain_db(),
+    .bandwidth_hz()
+  );
+
+  always #(CLOCK_NS / 2.0) clk = ~clk;
+
+  // comparator failures, made by forcing comp_out
+  typedef enum {FREE, SILENT, ONE_EDGE, STOP, LATE} comparator_fault_t;
+
+  comparator_fault_t comparator_fault = FREE;
+  realtime           stop_time;
+
+  always @(posedge comp_out) if (comparator_fault == ONE_EDGE) force comp_out = 1'b1;
+  always @(posedge clk) if (comparator_fault == STOP && $realtime >= stop_time) force comp_out = 1'b0;
+
+  // event records
+  realtime enable_time, osc_time, latch_time, done_time, fault_time, last_edge, kick_rise, kick_width;
+  int      kicks, edges, mode_errors;
+
+  always @(posedge osc_en) if (osc_time == 0) osc_time = $realtime;
+  always @(negedge osc_en) latch_time = $realtime;
+  always @(posedge cal_done) done_time = $realtime;
+  always @(posedge cal_fault) fault_time = $realtime;
+  always @(negedge kick) if (kick_width == 0) kick_width = $realtime - kick_rise;
+  always @(negedge clk) if (rst_n && comp_en !== osc_en) mode_errors++;
+
+  always @(comp_out) begin
+    edges++;
+    last_edge = $realtime;
+  end
+
+  // a late comparator comes alive with the watchdog's second kick
+  always @(posedge kick) begin
+    kicks++;
+    kick_rise = $realtime;
+    if (comparator_fault == LATE && kicks == 2) release comp_out;
+  end
+
+  task automatic clear_records();
+    enable_time = 0;
+    osc_time    = 0;
+    latch_time  = 0;
+    done_time   = 0;
+    fault_time  = 0;
+    last_edge   = 0;
+    kick_width  = 0;
+    kicks       = 0;
+    edges       = 0;
+    mode_errors = 0;
+  endtask
+
+  // one calibration, ends on cal_done, cal_fault or 10 ms
+  task automatic calibrate();
+    int cycles = 0;
+    clear_records();
+    @(negedge clk);
+    cal_en      = 1'b1;
+    enable_time = $realtime;
+    repeat (10) @(negedge clk);
+    cal_en = 1'b0;
+    while (cal_done !== 1'b1 && cal_fault !== 1'b1 && cycles < 10000) begin
+      @(negedge clk);
+      cycles++;
+    end
+    repeat (5) @(negedge clk);
+  endtask
+
+  // model settings
+  task automatic set_model(input real scale, input real phase_ns);
+    model.f0_scale       = scale;
+    model.start_phase_ns = phase_ns;
+    for (int b = 0; b < 6; b++) model.bit_error_lsb[b] = 0.0;
+  endtask
+
+  function automatic real model_count(input int setting);
+    return 8.0e9 / (CLOCK_NS * model.osc_at(6'(setting)));
+  endfunction
+
+  function automatic real distance(input real a, input real b);
+    return a > b ? a - b : b - a;
+  endfunction
+
+  function automatic int nearest_code(input int goal);
+    int best = 0;
+    for (int c = 1; c < 64; c++)
+      if (distance(model_count(c), goal) < distance(model_count(best), goal)) best = c;
+    return best;
+  endfunction
+
+  function automatic bit normal_mode(input logic [5:0] expected);
+    return code === expected && osc_en === 1'b0 && kick === 1'b0 && comp_en === 1'b0 && comp_out === 1'b0;
+  endfunction
+
+  function automatic bit near(input real value, input real expected, input real tolerance);
+    return distance(value, expected) <= tolerance;
+  endfunction
+
+  function automatic string add_miss(input string misses, input bit ok, input string item);
+    if (ok) return misses;
+    return misses == "" ? item : {misses, ", ", item};
+  endfunction
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic report(input string name, input string misses, input string detail);
+    if (misses == "") begin
+      passed++;
+      $display("%-13s pass  %s", name, detail);
+    end else begin
+      failed++;
+      $display("%-13s FAIL  %s, missed: %s", name, detail, misses);
+    end
+  endtask
+
+  // every count the logic takes can be off by up to one clock cycle, and the final choice
+  // weighs two counts, so a latched code passes when its model count lies less than 2 counts
+  // further from the target than that of the nearest code; the range flag must be set when
+  // the end code is more than 1 count beyond the target, and may be set within 1 count
+  task automatic check_calibration(input int expected_kicks, input bit range_case,
+                                   output string misses, output string detail);
+    int  nearest = nearest_code(int'(target));
+    real best = distance(model_count(nearest), target);
+    real error = $isunknown(code) ? 1.0e9 : distance(model_count(int'(code)), target);
+    bit  range_needed = model_count(63) > target + 1.0 || model_count(0) < target - 1.0;
+    bit  range_allowed = model_count(63) > target - 1.0 || model_count(0) < target + 1.0;
+    real latch_ms = (latch_time - enable_time) / 1.0e6;
+    real done_us = (done_time - latch_time) / 1.0e3;
+
+    misses = "";
+    misses = add_miss(misses, cal_done === 1'b1, "cal_done");
+    misses = add_miss(misses, cal_fault === 1'b0, "cal_fault");
+    misses = add_miss(misses, error < best + 2.0, "code");
+    misses = add_miss(misses, cal_range === 1'b1 ? range_allowed : cal_range === 1'b0 && !range_needed, "cal_range");
+    misses = add_miss(misses, !range_case || range_needed, "range target");
+    misses = add_miss(misses, normal_mode(code), "normal mode");
+    misses = add_miss(misses, latch_time > enable_time && latch_ms < LATCH_MS, "latch time");
+    misses = add_miss(misses, near(done_us, RINGDOWN_US, 0.001), "done delay");
+    misses = add_miss(misses, kicks == expected_kicks && near(kick_width / 1.0e3, KICK_US, 0.001), "kick");
+    misses = add_miss(misses, mode_errors == 0, "comp_en");
+    detail = $sformatf("target %0d, code %0d (%.1f counts), nearest %0d (%.1f counts), range %b, latch %.3f ms, kicks %0d",
+                       target, code, model_count(int'(code)), nearest, model_count(nearest), cal_range, latch_ms, kicks);
+  endtask
+
+  // a fault restores code 32 without cal_done, at a time counted from the given event
+  task automatic check_fault(input int expected_kicks, input realtime from, input real min_us, input real max_us,
+                             output string misses, output string detail);
+    real fault_us = (fault_time - from) / 1.0e3;
+
+    misses = "";
+    misses = add_miss(misses, cal_fault === 1'b1, "cal_fault");
+    misses = add_miss(misses, cal_done === 1'b0 && done_time == 0, "cal_done");
+    misses = add_miss(misses, cal_range === 1'b0, "cal_range");
+    misses = add_miss(misses, normal_mode(6'd32), "code 32 in normal mode");
+    misses = add_miss(misses, kicks == expected_kicks, "kicks");
+    misses = add_miss(misses, fault_time > from && fault_us >= min_us && fault_us <= max_us, "fault time");
+    misses = add_miss(misses, mode_errors == 0, "comp_en");
+    detail = $sformatf("code %0d, fault %b, kicks %0d, edges %0d, fault %.1f us after the reference",
+                       code, cal_fault, kicks, edges, fault_us);
+  endtask
+
+  // cases
+  task automatic normal_case(input string name, input int goal, input real scale, input real phase_ns);
+    string misses, detail;
+    set_model(scale, phase_ns);
+    target = 10'(goal);
+    calibrate();
+    check_calibration(1, 1'b0, misses, detail);
+    report(name, misses, detail);
+  endtask
+
+  // 0.5 LSB of DNL on the carry nearest the code that the default target needs, with the
+  // target placed at the given fraction of that code step
+  task automatic dnl_case(input string name, input real error_lsb, input real position, input real phase_ns);
+    string misses, detail;
+    int    carry, b;
+    real   low, high;
+    set_model(1.0, phase_ns);
+    carry = (nearest_code(TARGET) + 2) / 4 * 4;
+    if (carry < 4) carry = 4;
+    if (carry > 60) carry = 60;
+    b = 2;
+    while (carry % (1 << (b + 1)) == 0) b++;
+    model.bit_error_lsb[b] = error_lsb;
+    low  = model.osc_at(6'(carry - 1));
+    high = model.osc_at(6'(carry));
+    model.f0_scale = 8.0e9 / (CLOCK_NS * TARGET) / (low + position * (high - low));
+    target = 10'(TARGET);
+    calibrate();
+    check_calibration(1, 1'b0, misses, detail);
+    report(name, misses, {detail, $sformatf(", carry %0d, bit %0d, %.1f LSB", carry, b, error_lsb)});
+  endtask
+
+  // the target placed at a fraction of the code step above the given code, in counts
+  task automatic step_case(input string name, input int low, input real position, input real phase_ns);
+    string misses, detail;
+    real   scale;
+    set_model(1.0, phase_ns);
+    scale = ((1.0 - position) * model_count(low) + position * model_count(low + 1)) / TARGET;
+    model.f0_scale = scale;
+    target = 10'(TARGET);
+    calibrate();
+    check_calibration(1, 1'b0, misses, detail);
+    report(name, misses, {detail, $sformatf(", %.2f of the step from code %0d, f0 scale %.4f, phase %.0f ns",
+                                            position, low, scale, phase_ns)});
+  endtask
+
+  task automatic range_case(input string name, input bit top);
+    string misses, detail;
+    set_model(1.0, 250.0);
+    if (top) target = 10'($rtoi(0.85 * model_count(63)));
+    else target = 10'($rtoi(1.15 * model_count(0)) + 1);
+    calibrate();
+    check_calibration(1, 1'b1, misses, detail);
+    report(name, misses, detail);
+  endtask
+
+  task automatic comparator_case(input string name, input comparator_fault_t kind);
+    string   misses, detail;
+    realtime from;
+    set_model(1.0, 0.0);
+    target = 10'(TARGET);
+    comparator_fault = kind;
+    stop_time = $realtime + 1.0e6;
+    if (kind == SILENT) force comp_out = 1'b0;
+    calibrate();
+
+    // the first watchdog runs from osc_en or the last edge, the second from the first's kick
+    from = kind == SILENT ? osc_time : last_edge;
+    comparator_fault = FREE;
+    release comp_out;
+    @(negedge clk);
+    if (kind == SILENT)
+      check_fault(2, from, 2.0 * WATCHDOG_US - 1.0, 2.0 * WATCHDOG_US + 1.0, misses, detail);
+    else
+      check_fault(2, from, 2.0 * WATCHDOG_US, 2.0 * WATCHDOG_US + 5.0, misses, detail);
+    report(name, misses, detail);
+  endtask
+
+  task automatic second_kick_case(input string name);
+    string misses, detail;
+    set_model(1.0, 500.0);
+    target = 10'(TARGET);
+    comparator_fault = LATE;
+    force comp_out = 1'b0;
+    calibrate();
+    comparator_fault = FREE;
+    release comp_out;
+    @(negedge clk);
+    check_calibration(2, 1'b0, misses, detail);
+    report(name, misses, detail);
+  endtask
+
+  // a slow oscillation runs into the 5000-cycle limit before the search ends
+  task automatic timeout_case(input string name);
+    string misses, detail;
+    set_model(0.2, 0.0);
+    target = 10'(TARGET);
+    calibrate();
+    check_fault(1, osc_time, TIMEOUT_US - 1.0, TIMEOUT_US + 1.0, misses, detail);
+    report(name, misses, detail);
+  endtask
+
+  // reset 1.2 ms into a calibration, then a whole calibration from the reset state
+  task automatic reset_case(input string name);
+    string misses, detail, after_misses;
+    bit    running, held, idle;
+    set_model(1.0, 750.0);
+    target = 10'(TARGET);
+    clear_records();
+    @(negedge clk);
+    cal_en      = 1'b1;
+    enable_time = $realtime;
+    repeat (10) @(negedge clk);
+    cal_en = 1'b0;
+    while ($realtime < enable_time + 1.2e6) @(negedge clk);
+    running = osc_en === 1'b1;
+    #300 rst_n = 1'b0;
+    #1;
+    held = normal_mode(6'd32) && cal_done === 1'b0 && cal_range === 1'b0 && cal_fault === 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (200) @(negedge clk);
+    idle = normal_mode(6'd32) && cal_done === 1'b0 && cal_fault === 1'b0 && kicks == 1;
+
+    calibrate();
+    check_calibration(1, 1'b0, after_misses, detail);
+    misses = "";
+    misses = add_miss(misses, running, "running before reset");
+    misses = add_miss(misses, held, "state in reset");
+    misses = add_miss(misses, idle, "idle after reset");
+    if (after_misses != "") misses = add_miss(misses, 1'b0, after_misses);
+    report(name, misses, {"after reset: ", detail});
+  endtask
+
+  initial begin
+    int first_step;
+
+    #2300;
+    rst_n = 1'b1;
+    repeat (20) @(negedge clk);
+
+    normal_case("nominal", TARGET, 1.0, 0.0);
+    normal_case("phase_250", TARGET, 1.0, 250.0);
+    normal_case("scale_low", TARGET, 0.93, 500.0);
+    normal_case("scale_high", TARGET, 1.08, 750.0);
+    normal_case("target_40k", 200, 1.0, 125.0);
+    normal_case("target_35k", 229, 0.97, 375.0);
+    set_model(1.0, 0.0);
+    first_step = nearest_code(TARGET) > 61 ? 61 : nearest_code(TARGET);
+    for (int i = 0; i < 8; i++)
+      step_case($sformatf("step_%0d", i), first_step + i / 4, (i % 4) / 4.0, 250.0 * (i % 4));
+    dnl_case("dnl_plus", 0.5, 0.5, 0.0);
+    dnl_case("dnl_minus", -0.5, 0.25, 625.0);
+    range_case("range_top", 1'b1);
+    range_case("range_bottom", 1'b0);
+    comparator_case("no_edge", SILENT);
+    comparator_case("one_edge", ONE_EDGE);
+    comparator_case("stop_mid", STOP);
+    second_kick_case("second_kick");
+    timeout_case("timeout");
+    reset_case("reset_mid");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish(0);
+  end
+
+endmodule
