@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 PYTHON ?= python3
 
-LEAVES := ota_core dac_switch dac_array comparator mode_switch vcm_gen bias servo
+LEAVES := ota_core dac_switch dac_array comparator mode_switch hold_switch vcm_gen bias servo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

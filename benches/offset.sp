@@ -28,6 +28,7 @@ vsrc src 0 dc 0.6
 rsrc src inp 1k
 cload out 0 1p
 ccomp comp_out 0 5f
+vhold hold 0 0
 vosc osc_en 0 0
 vkick kick 0 0
 vcompen comp_en 0 0
@@ -38,7 +39,7 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 
-xdut vdd 0 iref inp out vcm osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptune_core
+xdut vdd 0 iref inp out vcm hold osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptune_core
 
 * starting guesses near mid-rail for the integrating nodes, the servo loops and the tap
 .nodeset v(out)={0.46*vdd} v(vcm)={0.46*vdd} v(xdut.set)={0.46*vdd} v(xdut.xfilter.a)={0.46*vdd} v(xdut.xfilter.vref)={0.46*vdd}

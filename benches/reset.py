@@ -13,7 +13,7 @@ CLOSING = "reset test finished"
 TOTALS = ("unknown_bits", "wrong_bits", "checked_bits")
 TIMEOUT = 120
 
-WIDTHS = {"code": 6, "osc_en": 1, "kick": 1, "comp_en": 1, "cal_done": 1, "cal_range": 1, "cal_fault": 1}
+WIDTHS = {"code": 6, "osc_en": 1, "kick": 1, "comp_en": 1, "cal_done": 1, "cal_range": 1, "cal_fault": 1, "hold": 1}
 SAMPLE = re.compile(r"sample (\w+) " + " ".join(rf"{name}=([01xz]{{{width}}})" for name, width in WIDTHS.items()))
 MISMATCH = re.compile(r"mismatch (\w+) (\w+) = ([01xz]+), expected ([01]+)")
 TOTAL = re.compile(r"(\w+_bits) = (\d+)")

@@ -16,7 +16,7 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - The relay cannot start itself. A step of a (2.5 mV) on K rings OUT by a sqrt(C1/C2), about 2.6 mV, which stays inside the hysteresis and offsets the plan allowed, and ngspice adds no noise. Every calibration would end on the watchdog at code 32.
      - serious
      - The logic holds K on a kick level about 50 mV below VCM for the first 4 clock cycles of oscillation mode. Benches start from a settled operating point with no initial conditions.
-     - osc bench from a quiet operating point (rows first_count and osc_error); logic test case with no comparator edge.
+     - osc bench from a quiet operating point (rows first_count and osc_error); the logic bench's case with no comparator edge at every corner of the model.
    * - R2
      - A single 2 MOhm rppd degeneration resistor carries 0.37 pF, which gives Gm a phase lead of 15 mrad (44 mrad drawn as one instance). Each mrad adds about as much to 1/Q, so the gain falls to 18 dB and the bandwidth rises to 5 to 7 kHz.
      - serious
@@ -36,22 +36,22 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - With a fixed relay level the oscillation amplitude follows (32 + code), up to 0.26 V, and 1.2% of Gm compression per OTA at 173 mV would move the oscillation by -1.8%.
      - serious
      - Relay level of about 1.25 mV so that the amplitude stays within 60 to 120 mV at every deciding code, and Gm compression of 0.3% or less at the largest calibration amplitude. The comparator's hysteresis (R12) adds a lag of under 0.1% over two periods.
-     - osc bench prints amplitude_mv, own row osc_amplitude; ota bench prints compression_pct, own row ota_compression at slow_cold; model rows at codes 0, 32 and 63 (model not built yet).
+     - osc bench prints amplitude_mv, own row osc_amplitude; ota bench prints compression_pct, own row ota_compression at slow_cold; the model carries the oscillation offset per corner from a relay oscillation simulated at code 32, and its f0 is compared with the transistors at codes 0, 32 and 63 (rows model_code0, model_code32, model_code63).
    * - R6
      - The watchdog covered only a calibration with no edge at all. One relay flip followed by silence left the logic waiting forever with the damping open.
      - serious
      - The watchdog restarts at every synchronised comparator edge and fires after 150 cycles without one. The first firing repeats the kick, the second or a total of 5 ms restores code 32 with cal_fault.
-     - logic test cases: no edge, one edge then silence, edges stopping mid-search. The relay stopping under mismatch (R11) is closed by the comparator's own reference and the DC servos, and the osc bench's mismatch samples (row osc_error_mismatch) cover it.
+     - logic bench cases at every corner of the model: no edge, one edge then silence, edges stopping mid-search, a late start that the second kick recovers, and the 5 ms time-out (row logic_bench). The relay stopping under mismatch (R11) is closed by the comparator's own reference and the DC servos, and the osc bench's mismatch samples (row osc_error_mismatch) cover it.
    * - R7
      - The calibrated-error budget left out DAC DNL. At fast_hot the 38 kHz code sits on the b4 carry, and 0.5 LSB of DNL brings the sum to 2.98%.
      - minor
      - DNL term added to the budget, oscillation offset held to 0.5%, units sized for 1.5% sigma.
-     - dac_array row dnl with 8 samples on the extracted array; model rows (not built yet).
+     - dac_array row dnl with 8 samples on the extracted array; the model bench takes each bit's weight from the DAC simulated at the corner and adds 0.5 LSB either way on the carry nearest the 38 kHz code (rows calibration and latch_time).
    * - R8
      - The supply budget had no room for the cascode bias, a folded pre-stage or the output mirrors, and the logic's current is invisible to d_cosim.
      - minor
      - Budget restated branch by branch at 23.4 uA. The logic's current is an estimate from the flow's power report.
-     - row supply_current (idd bench); logic estimate waits for the flow.
+     - row supply_current (idd bench); the flow bench prints the logic's current estimated from its power report.
    * - R9
      - cal_done rose at the restore while OUT still rang at up to 208 mV, which a demodulator would read as a burst.
      - minor
@@ -76,12 +76,12 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - The model bench would run one calibration per corner at one chance position on the code grid, so an offset that passes its own row can still exceed 3% after calibration.
      - serious
      - The model bench must sweep the f0 scale across one full code step at each corner, with 0.5 LSB of DNL and several clock phases, and report the worst error.
-     - not built yet: listed as pending with the model.
+     - model bench: 11 positions of the f0 scale across the step below the nearest carry, 0.5 LSB of DNL either way and 4 clock phases, 88 calibrations at each corner, worst error and time (rows calibration and latch_time).
    * - R11
      - The OTA's input offset (sigma 46 mV in the first build) moved OUT's DC off VCM, where the comparator's threshold was, so the oscillation stayed on one side and 3 of 4 osc mismatch samples gave no figure. The same offsets took the swing margin at OUT and A at slow_cold.
      - serious
      - The comparator takes its threshold from OUT's own DC (R16). The pre-stage's attenuation and the mirrors were resized (offset sigma 13 to 15 mV), and two slow DC servos hold OUT and node A on the mid-rail divider. Each servo integrates about 15 nS on 2 pF and reaches its node through 11 MOhm of rppd and a cmim capacitor of 18 or 4.5 pF, so its unity crossing lies near 110 Hz.
-     - locked row osc_error_mismatch; own rows out_offset and a_offset (three sigma of 8 samples at slow_cold, offset bench), hd3_mismatch (8 samples at slow_cold) and servo_loop (servo bench, phase margin at every corner); osc_error_powerup (the first count window from rest), met at typ and fast_hot and open at slow_cold, where the filter falls into a large-signal limit cycle after power-up (design failures, Open).
+     - locked row osc_error_mismatch; own rows out_offset and a_offset (three sigma of 8 samples at slow_cold, offset bench), hd3_mismatch (8 samples at slow_cold) and servo_loop (servo bench, phase margin at every corner); osc_error_powerup (the first count window from rest at every corner), with the integrators held at VCM and the servos at mid through reset and 100 cycles after it, since without the hold the filter fell into a large-signal limit cycle after power-up at slow_cold (design failures, Power-up).
    * - R12
      - The comparator's hysteresis had been removed, so noise at a slow crossing could give a burst of edges.
      - serious

@@ -14,7 +14,7 @@ module tb_model_sweep;
   logic       cal_en = 1'b0;
   logic [9:0] target = 10'(TARGET);
   logic [5:0] code;
-  logic       osc_en, kick, comp_en, cal_done, cal_range, cal_fault;
+  logic       osc_en, kick, comp_en, cal_done, cal_range, cal_fault, hold;
   wire        comp_out;
   real        f0_hz;
 
@@ -47,7 +47,8 @@ module tb_model_sweep;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // one calibration from reset, with the model's knobs already set
+  // one calibration from reset, with the model's knobs already set. cal_en comes while hold is
+  // still high, so the time from cal_en rising to osc_en falling includes the wait for its release
   task automatic calibrate();
     realtime enable_time;
     real     error_pct, time_ms;

@@ -10,7 +10,8 @@ module diptune_cal (
   output logic       comp_en,
   output logic       cal_done,
   output logic       cal_range,
-  output logic       cal_fault
+  output logic       cal_fault,
+  output logic       hold
 );
 
   localparam logic [5:0]  CODE_RESET      = 6'd32;
@@ -21,6 +22,7 @@ module diptune_cal (
   localparam logic [7:0]  WATCHDOG_CYCLES = 8'd150;
   localparam logic [12:0] TIMEOUT_CYCLES  = 13'd5000;
   localparam logic [8:0]  RINGDOWN_CYCLES = 9'd500;
+  localparam logic [6:0]  HOLD_CYCLES     = 7'd100;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -57,6 +59,30 @@ module diptune_cal (
   end
 
   assign start     = cal_en_sync & ~cal_en_last;
+
+  // hold keeps the filter's integrators at VCM and its servos at mid through reset and for
+  // HOLD_CYCLES after it, because at the slow corner the supply ramp can otherwise start a
+  // large-signal limit cycle. A calibration asked for meanwhile starts when hold falls
+  logic [6:0] hold_timer;
+  logic       start_pending;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hold          <= 1'b1;
+      hold_timer    <= 7'd0;
+      start_pending <= 1'b0;
+    end else begin
+      if (hold) begin
+        hold_timer <= hold_timer + 7'd1;
+        if (hold_timer == HOLD_CYCLES - 7'd1)
+          hold <= 1'b0;
+      end
+      if (start && hold)
+        start_pending <= 1'b1;
+      else if (!hold)
+        start_pending <= 1'b0;
+    end
+  end
   assign comp_rise = comp_sync & ~comp_last;
   assign comp_edge = comp_sync ^ comp_last;
 
@@ -122,7 +148,7 @@ module diptune_cal (
 
       case (state)
         IDLE: begin
-          if (start) begin
+          if ((start || start_pending) && !hold) begin
             state     <= KICK;
             cal_done  <= 1'b0;
             cal_range <= 1'b0;

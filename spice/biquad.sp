@@ -1,4 +1,4 @@
-.subckt biquad vdd vss inp out vcm mid osc_en kick relay ipre1 idac1 ipre2 idac2 ilad iserv1 iserv2 seta b5 b4 b3 b2 b1 b0
+.subckt biquad vdd vss inp out vcm hold mid osc_en kick relay ipre1 idac1 ipre2 idac2 ilad iserv1 iserv2 seta b5 b4 b3 b2 b1 b0
 
 * integrators
 xota1 vdd vss vref out a ipre1 idac1 b5 b4 b3 b2 b1 b0 ota
@@ -38,6 +38,9 @@ xcqd vref vss cap_cmim w=56.6u l=56.6u
 
 * damping and relay switches
 xmode vdd vss osc_en kick relay vcm inp tap c1p inn2 ilad mode_switch
+
+* integrators held at vcm and servos at mid through reset and power-up
+xhold vdd vss hold a out vcm seta sout mid hold_switch
 
 * c1, 20 pF in four plates
 xc1a c1p a cap_cmim w=57.7u l=57.7u

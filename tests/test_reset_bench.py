@@ -47,6 +47,7 @@ def test_log_parses(log):
 @pytest.mark.parametrize("old, new", [
     ("code=100000", "code=10?000"),
     ("osc_en=0 kick=0", "osc_en=0  kick=0"),
+    ("cal_fault=0 hold=1", "cal_fault=0"),
     ("unknown_bits = 0", "unknown_bits = O"),
     ("checked_bits = ", "checked_bits = 1"),
     ("wrong_bits = 0", "wrong_bits = 0\nwrong_bits = 0"),
@@ -86,6 +87,14 @@ def test_bench_crash_or_compile_error_fails(tmp_path, old, new):
     sources = bench_copy(tmp_path, old, new)
     with pytest.raises(reset.BenchError, match="failed with exit"):
         reset.simulate(tmp_path, sources)
+
+
+@needs_icarus
+def test_hold_expected_low_gives_wrong_bits(tmp_path):
+    sources = bench_copy(tmp_path, "cycle < HOLD_CYCLES);", "1'b0);")
+    text = reset.simulate(tmp_path, sources)
+    assert "mismatch run_99 hold = 1, expected 0" in text
+    assert reset.parse(text)["wrong_bits"] > 0
 
 
 def test_runner_needs_run_folder():

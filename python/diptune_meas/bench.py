@@ -114,11 +114,12 @@ def core(vdd, code=32, rsrc=1000.0, inp_ac=1.0, inp_tran="", osc_en="0", kick="0
         "* next stage and logic input loads",
         "cload out 0 1p",
         "ccomp comp_out 0 5f",
+        "vhold hold 0 0",
         f"vosc osc_en 0 {osc_en}",
         f"vkick kick 0 {kick}",
         f"vcompen comp_en 0 {comp_en}",
         *(f"vb{bit} b{bit} 0 dc {vdd * level}" for bit, level in zip(range(5, -1, -1), code_bits(code))),
-        "xdut vdd 0 iref inp out vcm osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptune_core",
+        "xdut vdd 0 iref inp out vcm hold osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptune_core",
         *nodesets(vdd, "xdut"),
     ]
     return lines

@@ -2,9 +2,10 @@
 
 module tb_diptune_cal;
 
-  localparam real K_TYPICAL = 0.655;
-  localparam real F_TARGET  = 38.0;
-  localparam int  TARGET    = 211;
+  localparam real K_TYPICAL   = 0.655;
+  localparam real F_TARGET    = 38.0;
+  localparam int  TARGET      = 211;
+  localparam int  HOLD_CYCLES = 100;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -12,7 +13,7 @@ module tb_diptune_cal;
   logic       comp_out = 1'b0;
   logic [9:0] target = 10'(TARGET);
   logic [5:0] code;
-  logic       osc_en, kick, comp_en, cal_done, cal_range, cal_fault;
+  logic       osc_en, kick, comp_en, cal_done, cal_range, cal_fault, hold;
 
   diptune_cal dut (.*);
 
@@ -71,6 +72,22 @@ module tb_diptune_cal;
   always @(negedge kick) if (kick_width == 0) kick_width = $realtime - kick_rise;
   always @(negedge clk) if (rst_n && comp_en !== osc_en) mode_errors++;
 
+  // clock cycles since the last release, and the cycles at which hold fell and osc_en rose
+  int cycle, hold_fall, osc_rise, overlaps;
+
+  always @(posedge clk) cycle = rst_n ? cycle + 1 : 0;
+
+  always @(negedge clk) begin
+    if (!rst_n) begin
+      hold_fall = 0;
+      osc_rise  = 0;
+    end else begin
+      if (hold === 1'b0 && hold_fall == 0) hold_fall = cycle;
+      if (osc_en === 1'b1 && osc_rise == 0) osc_rise = cycle;
+      if (hold !== 1'b0 && osc_en !== 1'b0) overlaps++;
+    end
+  end
+
   int passed = 0;
   int failed = 0;
 
@@ -117,24 +134,48 @@ module tb_diptune_cal;
     return n;
   endfunction
 
-  task automatic normal_case(input string name, input real k);
+  task automatic check_normal(input string name, input real k, input bit extra_ok, input string extra);
     int      nearest;
     real     latch_ms, done_us;
     bit      ok;
-    osc_mode = RUN;
-    k_khz    = k;
-    target   = 10'(TARGET);
-    calibrate(8000);
-
     nearest  = nearest_code(k);
     latch_ms = (restore_time - start_time) / 1.0e6;
     done_us  = (done_time - restore_time) / 1.0e3;
     ok = cal_done === 1'b1 && cal_fault === 1'b0 && cal_range === 1'b0 &&
          normal_mode(code) && int'(code) >= nearest - 1 && int'(code) <= nearest + 1 &&
          restore_time > start_time && latch_ms < 5.0 && done_us == 500.0 &&
-         kick_width == 4000.0 && mode_errors == 0;
-    report(name, ok, $sformatf("code %0d, nearest %0d, latch %.2f ms, done %.0f us after restore, kick %.0f us",
-                               code, nearest, latch_ms, done_us, kick_width / 1.0e3));
+         kick_width == 4000.0 && mode_errors == 0 && extra_ok;
+    report(name, ok, $sformatf("code %0d, nearest %0d, latch %.2f ms, done %.0f us after restore, kick %.0f us%s",
+                               code, nearest, latch_ms, done_us, kick_width / 1.0e3, extra));
+  endtask
+
+  task automatic normal_case(input string name, input real k);
+    osc_mode = RUN;
+    k_khz    = k;
+    target   = 10'(TARGET);
+    calibrate(8000);
+    check_normal(name, k, 1'b1, "");
+  endtask
+
+  // cal_en raised the given number of cycles after a release, while hold may still be high. The
+  // start must wait for the cycle after hold falls, and the latch time counts from cal_en, so it
+  // includes that wait
+  task automatic held_start_case(input string name, input int delay);
+    int expected;
+    osc_mode = RUN;
+    k_khz    = K_TYPICAL;
+    target   = 10'(TARGET);
+    @(negedge clk);
+    #300 rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    #250 rst_n = 1'b1;
+    repeat (delay - 1) @(negedge clk);
+    calibrate(8000);
+
+    // the synchroniser delays the start by three cycles
+    expected = delay + 3 > HOLD_CYCLES + 1 ? delay + 3 : HOLD_CYCLES + 1;
+    check_normal(name, K_TYPICAL, hold_fall == HOLD_CYCLES && osc_rise == expected,
+                 $sformatf(", hold fell at cycle %0d, start at cycle %0d, expected %0d", hold_fall, osc_rise, expected));
   endtask
 
   task automatic fault_case(input string name, input int expected_kicks, input real min_ms, input real max_ms);
@@ -165,12 +206,14 @@ module tb_diptune_cal;
 
     // reset
     #2300;
-    ok = normal_mode(6'd32) && cal_done === 1'b0 && cal_range === 1'b0 && cal_fault === 1'b0;
+    ok = normal_mode(6'd32) && cal_done === 1'b0 && cal_range === 1'b0 && cal_fault === 1'b0 && hold === 1'b1;
     rst_n = 1'b1;
     repeat (20) @(negedge clk);
-    ok &= normal_mode(6'd32) && cal_done === 1'b0;
-    report("reset", ok, $sformatf("code %0d, osc_en %b, kick %b, comp_en %b, status %b%b%b",
-                                  code, osc_en, kick, comp_en, cal_done, cal_range, cal_fault));
+    ok &= normal_mode(6'd32) && cal_done === 1'b0 && hold === 1'b1;
+    while (hold_fall == 0 && cycle < 2 * HOLD_CYCLES) @(negedge clk);
+    ok &= hold_fall == HOLD_CYCLES;
+    report("reset", ok, $sformatf("code %0d, osc_en %b, kick %b, comp_en %b, status %b%b%b, hold fell at cycle %0d",
+                                  code, osc_en, kick, comp_en, cal_done, cal_range, cal_fault, hold_fall));
 
     // corners, run back to back
     normal_case("typical", K_TYPICAL);
@@ -213,14 +256,22 @@ module tb_diptune_cal;
     ok = osc_en === 1'b1;
     #300 rst_n = 1'b0;
     #1;
-    ok &= normal_mode(6'd32) && cal_done === 1'b0 && cal_range === 1'b0 && cal_fault === 1'b0;
+    ok &= normal_mode(6'd32) && cal_done === 1'b0 && cal_range === 1'b0 && cal_fault === 1'b0 && hold === 1'b1;
     cal_en = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (200) @(negedge clk);
-    ok &= normal_mode(6'd32) && cal_done === 1'b0 && cal_fault === 1'b0;
-    report("reset_mid", ok, $sformatf("code %0d, osc_en %b, kick %b, comp_en %b",
-                                      code, osc_en, kick, comp_en));
+    ok &= normal_mode(6'd32) && cal_done === 1'b0 && cal_fault === 1'b0 && hold_fall == HOLD_CYCLES;
+    report("reset_mid", ok, $sformatf("code %0d, osc_en %b, kick %b, comp_en %b, hold fell at cycle %0d",
+                                      code, osc_en, kick, comp_en, hold_fall));
+
+    // cal_en during hold, and around its fall
+    held_start_case("held_10", 10);
+    held_start_case("held_97", 97);
+    held_start_case("held_98", 98);
+    held_start_case("held_99", 99);
+
+    report("no_overlap", overlaps == 0, $sformatf("%0d cycles with osc_en high while hold was high", overlaps));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(0);

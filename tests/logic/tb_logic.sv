@@ -9,13 +9,14 @@ module tb_logic;
   localparam real WATCHDOG_US = 150.0;
   localparam real TIMEOUT_US  = 5000.0;
   localparam int  TARGET      = 211;
+  localparam int  HOLD_CYCLES = 100;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cal_en = 1'b0;
   logic [9:0] target = 10'(TARGET);
   logic [5:0] code;
-  logic       osc_en, kick, comp_en, cal_done, cal_range, cal_fault;
+  logic       osc_en, kick, comp_en, cal_done, cal_range, cal_fault, hold;
   wire        comp_out;
 
   diptune_cal dut (.*);
@@ -57,6 +58,24 @@ module tb_logic;
   always @(comp_out) begin
     edges++;
     last_edge = $realtime;
+  end
+
+  // hold must be high in reset and for HOLD_CYCLES rising clock edges after each release, and
+  // never together with osc_en; the counts run until the next case line
+  int cycle, hold_fall, start_cycle, hold_errors, overlaps;
+
+  always @(posedge clk) cycle = rst_n ? cycle + 1 : 0;
+
+  always @(negedge clk) begin
+    if (hold !== (!rst_n || cycle < HOLD_CYCLES)) hold_errors++;
+    if (hold !== 1'b0 && osc_en !== 1'b0) overlaps++;
+    if (!rst_n) begin
+      hold_fall   = 0;
+      start_cycle = 0;
+    end else begin
+      if (hold === 1'b0 && hold_fall == 0) hold_fall = cycle;
+      if (osc_en === 1'b1 && start_cycle == 0) start_cycle = cycle;
+    end
   end
 
   // a late comparator comes alive with the watchdog's second kick
@@ -141,12 +160,16 @@ module tb_logic;
       failed++;
       $display("%-13s FAIL  %s, missed: %s", name, detail, misses);
     end
+    hold_errors = 0;
+    overlaps    = 0;
   endtask
 
   // every count the logic takes can be off by up to one clock cycle, and the final choice
   // weighs two counts, so a latched code passes when its model count lies less than 2 counts
   // further from the target than that of the nearest code; the range flag must be set when
-  // the end code is more than 1 count beyond the target, and may be set within 1 count
+  // the end code is more than 1 count beyond the target, and may be set within 1 count.
+  // The latch time runs from cal_en rising to osc_en falling, so where cal_en comes while hold
+  // is high it includes the wait for the release
   task automatic check_calibration(input int expected_kicks, input bit range_case,
                                    output string misses, output string detail);
     int  nearest = nearest_code(int'(target));
@@ -168,11 +191,13 @@ module tb_logic;
     misses = add_miss(misses, near(done_us, RINGDOWN_US, 0.001), "done delay");
     misses = add_miss(misses, kicks == expected_kicks && near(kick_width / 1.0e3, KICK_US, 0.001), "kick");
     misses = add_miss(misses, mode_errors == 0, "comp_en");
+    misses = add_miss(misses, hold_errors == 0 && overlaps == 0, "hold");
     detail = $sformatf("target %0d, code %0d (%.1f counts), nearest %0d (%.1f counts), range %b, latch %.3f ms, kicks %0d",
                        target, code, model_count(int'(code)), nearest, model_count(nearest), cal_range, latch_ms, kicks);
   endtask
 
-  // a fault restores code 32 without cal_done, at a time counted from the given event
+  // a fault restores code 32 without cal_done, at a time counted from the given event, which is
+  // osc_en rising or a comparator edge and so does not include any wait for hold
   task automatic check_fault(input int expected_kicks, input realtime from, input real min_us, input real max_us,
                              output string misses, output string detail);
     real fault_us = (fault_time - from) / 1.0e3;
@@ -185,6 +210,7 @@ module tb_logic;
     misses = add_miss(misses, kicks == expected_kicks, "kicks");
     misses = add_miss(misses, fault_time > from && fault_us >= min_us && fault_us <= max_us, "fault time");
     misses = add_miss(misses, mode_errors == 0, "comp_en");
+    misses = add_miss(misses, hold_errors == 0 && overlaps == 0, "hold");
     detail = $sformatf("code %0d, fault %b, kicks %0d, edges %0d, fault %.1f us after the reference",
                        code, cal_fault, kicks, edges, fault_us);
   endtask
@@ -320,7 +346,29 @@ module tb_logic;
     misses = add_miss(misses, held, "state in reset");
     misses = add_miss(misses, idle, "idle after reset");
     if (after_misses != "") misses = add_miss(misses, 1'b0, after_misses);
-    report(name, misses, {"after reset: ", detail});
+    report(name, misses, {"after reset: ", detail, $sformatf(", hold fell at cycle %0d", hold_fall)});
+  endtask
+
+  // a reset, then cal_en the given number of cycles after the release, while hold is still high.
+  // The start waits for the cycle after hold falls, and the synchroniser delays a later cal_en
+  // by three cycles
+  task automatic held_case(input string name, input int delay, input real phase_ns);
+    string misses, detail;
+    int    expected;
+    set_model(1.0, phase_ns);
+    target = 10'(TARGET);
+    @(negedge clk);
+    #300 rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    #250 rst_n = 1'b1;
+    repeat (delay - 1) @(negedge clk);
+    calibrate();
+
+    expected = delay + 3 > HOLD_CYCLES + 1 ? delay + 3 : HOLD_CYCLES + 1;
+    check_calibration(1, 1'b0, misses, detail);
+    misses = add_miss(misses, hold_fall == HOLD_CYCLES && start_cycle == expected, "start cycle");
+    report(name, misses, {detail, $sformatf(", cal_en at cycle %0d, hold fell at cycle %0d, start at cycle %0d",
+                                            delay, hold_fall, start_cycle)});
   endtask
 
   initial begin
@@ -328,6 +376,9 @@ module tb_logic;
 
     #2300;
     rst_n = 1'b1;
+
+    // the cases below start with hold low, so their latch times include no wait for it
+    while (hold !== 1'b0 && cycle < 2 * HOLD_CYCLES) @(negedge clk);
     repeat (20) @(negedge clk);
 
     normal_case("nominal", TARGET, 1.0, 0.0);
@@ -350,6 +401,8 @@ module tb_logic;
     second_kick_case("second_kick");
     timeout_case("timeout");
     reset_case("reset_mid");
+    held_case("held_10", 10, 375.0);
+    held_case("held_97", 97, 875.0);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);

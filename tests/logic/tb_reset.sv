@@ -2,8 +2,9 @@
 
 module tb_reset;
 
-  localparam logic [5:0] CODE_RESET = 6'd32;
-  localparam int         TARGET     = 211;
+  localparam logic [5:0] CODE_RESET  = 6'd32;
+  localparam int         TARGET      = 211;
+  localparam int         HOLD_CYCLES = 100;
 
   logic       clk = 1'b0;
   logic       clock_on = 1'b0;
@@ -14,7 +15,7 @@ module tb_reset;
   logic       comp_out;
   logic [9:0] target;
   logic [5:0] code;
-  logic       osc_en, kick, comp_en, cal_done, cal_range, cal_fault;
+  logic       osc_en, kick, comp_en, cal_done, cal_range, cal_fault, hold;
 
   diptune_cal dut (.*);
 
@@ -49,9 +50,10 @@ module tb_reset;
       $display("mismatch %s %s = %s, expected %s", point, name, got, wanted);
   endtask
 
-  task automatic sample(input string point);
-    $display("sample %s code=%b osc_en=%b kick=%b comp_en=%b cal_done=%b cal_range=%b cal_fault=%b",
-             point, code, osc_en, kick, comp_en, cal_done, cal_range, cal_fault);
+  // hold is the one output that is not at its reset value once the hold time has passed
+  task automatic sample(input string point, input bit held = 1'b1);
+    $display("sample %s code=%b osc_en=%b kick=%b comp_en=%b cal_done=%b cal_range=%b cal_fault=%b hold=%b",
+             point, code, osc_en, kick, comp_en, cal_done, cal_range, cal_fault, hold);
     check(point, "code", 6, code, CODE_RESET);
     check(point, "osc_en", 1, 6'(osc_en), 6'b0);
     check(point, "kick", 1, 6'(kick), 6'b0);
@@ -59,12 +61,22 @@ module tb_reset;
     check(point, "cal_done", 1, 6'(cal_done), 6'b0);
     check(point, "cal_range", 1, 6'(cal_range), 6'b0);
     check(point, "cal_fault", 1, 6'(cal_fault), 6'b0);
+    check(point, "hold", 1, 6'(hold), 6'(held));
+  endtask
+
+  // every cycle up to the given one after a release, then the cycles around the fall of hold
+  task automatic after_release(input string prefix, input int last);
+    for (int cycle = 1; cycle <= HOLD_CYCLES + 1; cycle++) begin
+      @(negedge clk);
+      if (cycle <= last || cycle >= HOLD_CYCLES - 1)
+        sample($sformatf("%s_%0d", prefix, cycle), cycle < HOLD_CYCLES);
+    end
   endtask
 
   initial begin
     // power-up
     #100;
-    if ({code, osc_en, kick, comp_en, cal_done, cal_range, cal_fault} !== 12'bx)
+    if ({code, osc_en, kick, comp_en, cal_done, cal_range, cal_fault, hold} !== 13'bx)
       $fatal(1, "outputs are known before reset, so a register left out of the reset would not show");
 
     // reset asserted with the clock stopped
@@ -93,10 +105,7 @@ module tb_reset;
     // release between clock edges
     #250 rst_n = 1'b1;
     #1 sample("released");
-    for (int cycle = 1; cycle <= 16; cycle++) begin
-      @(negedge clk);
-      sample($sformatf("run_%0d", cycle));
-    end
+    after_release("run", 16);
 
     // reset in the middle of a calibration, clock running
     cal_en = 1'b1;
@@ -112,10 +121,7 @@ module tb_reset;
     end
     #250 rst_n = 1'b1;
     #1 sample("again_released");
-    for (int cycle = 1; cycle <= 8; cycle++) begin
-      @(negedge clk);
-      sample($sformatf("again_run_%0d", cycle));
-    end
+    after_release("again_run", 8);
 
     // totals
     $display("unknown_bits = %0d", unknown_bits);

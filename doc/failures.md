@@ -94,8 +94,12 @@ Each entry gives what failed, its cause and the fix.
 
 **f0 at code 63 of 42.3 kHz at slow_cold.** The ota bench's estimate Gm/(2 pi 19 pF) read 51 kHz, but it leaves out the capacitors' wcs corner and the loading of the filter, about 17% in all. 22% of the lift sink now comes from the fold replica, and Gm at typ is set to 4.6 uS (44.4 kHz at slow_cold, ac bench).
 
+## Power-up
+
+**Limit cycle after power-up at slow_cold.** The osc_powerup bench (supply and source rising over 5 us, reset at 5 us, cal_en at 20 us) gave -24.9% at slow_cold in the sign-off run of commit ea74c25, with OUT swinging from 0.03 to 1.05 V at 23.6 kHz, and it was met at typ (+0.01%) and fast_hot. At ss, 1.08 V, 0 C the bias and the OTAs take about 15 us to come up, and the filter already swung rail to rail in normal mode before cal_en (the bench's deck with cal_en moved to 200 and 400 us, run with ngspice outside the bench, -25.0% both times). Three attempts on the start state did not move it: the servo capacitors returned to mid (-24.8%, commit 212582d), split between vdd and vss in mid's ratio (-24.95%), and C2 split the same way (-24.94%). The cycle is a large-signal one: once the OTAs slew, the damping through OTA2 no longer acts, and the slewing lag sustains the swing. At the corner crossings (`make crossings`, run of commit 873fecf) it appeared at both ss crossings (-35.4% and -38.2%) and at neither ff one.
+
+The fix keeps the filter out of the large-signal state rather than changing its large-signal behaviour. The logic now asserts a new output, hold, through reset and for 100 clock cycles after it, and a cell of switches (hold_switch) holds node A and OUT at VCM meanwhile, so the OTAs come up with their inputs and outputs at rest. A deck of the analog core alone at slow_cold, with an ideal switch from each integrator node to VCM released at 40 or 100 us after the supply started (run with ngspice outside the benches), showed OUT within 0.46 to 0.49 V from 150 us on, against the rail-to-rail cycle without it. Holding only the integrators was not enough. The osc_powerup bench then gave +3.79% at slow_cold with 161 mV of amplitude, because VCM started 0.1 V below mid and servo 2 took the best part of a millisecond to bring it back, and the osc bench at typ, which starts from a settled operating point taken with hold asserted, gave +13.2%, because servo 1 saw OUT held at VCM with nothing to null and its output went to the rail (`signoff sim signoff/diptune.toml osc_powerup --corner slow_cold` and `... osc --corner typ`, one run each). The servos' outputs are therefore held at mid too. A calibration asked for during hold starts when hold falls. The osc_powerup bench now gives -0.13% at slow_cold with 94 mV of amplitude (`signoff sim signoff/diptune.toml osc_powerup --corner slow_cold`). The large-signal cycle itself remains, and whether an overload at the input can start it in normal mode was not simulated.
+
 ## Open
 
 **Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 873fecf) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.7 and -49.3 mrad with bcs, and osc_error is met at all four (-0.32% to -0.02%).
-
-**Limit cycle after power-up at slow_cold.** The osc_powerup bench (supply and source rising over 5 us, reset at 5 us, cal_en at 20 us) gives -24.9% at slow_cold in the sign-off run of commit ea74c25, with OUT swinging from 0.03 to 1.05 V at 23.6 kHz, and it is met at typ (+0.01%) and fast_hot. At ss, 1.08 V, 0 C the bias and the OTAs take about 15 us to come up, OUT is still at 0.23 V when cal_en rises, and the first count sees a slewing oscillation rather than the relay's. It is not the calibration that starts it: with cal_en moved to 200 us and to 400 us (the bench's deck with cal_en moved, run with ngspice outside the bench) the filter already swings rail to rail in normal mode before cal_en, and keeps doing so in calibration (-25.0% both times). Three attempts on the start state are recorded: the servo capacitors returned to mid (-24.8%, the design of commit 212582d), split between vdd and vss in mid's ratio (-24.95%), and C2 split the same way so that OUT starts at mid's ratio (-24.94%). None moves the figure, because the cycle is a large-signal one: once the OTAs slew, the damping through OTA2 no longer acts, and the slewing lag sustains the swing. The fix wants the filter's large-signal behaviour at the low supply (the OTAs' slew against their linear range, or a clamp that restores the damping), and the row stays pending with its best figure, -24.8%. At the corner crossings (`make crossings`, run of commit 873fecf) the cycle appears at both ss crossings, -35.4% at 1.32 V with wcs passives and -38.2% at 1.08 V with bcs passives, and not at the two ff crossings (+0.02% and +0.07%), so it follows the slow transistors rather than the supply.
