@@ -102,4 +102,4 @@ The fix keeps the filter out of the large-signal state rather than changing its 
 
 ## Open
 
-**Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 873fecf) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.7 and -49.3 mrad with bcs, and osc_error is met at all four (-0.32% to -0.02%).
+**Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 873fecf) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.7 and -49.3 mrad with bcs, and osc_error is met at all four (-0.32% to -0.02%). With every other part built, the row is taken as out of reach: the compensation is a cmim against the rppd's own capacitance, the two take independent corners in the kit (a 10% move of either is about 40 mrad here), and a compensation that tracks would need either R2's body on OUT, whose junction the kit does not model, or a trim per part that the architecture does not have.
