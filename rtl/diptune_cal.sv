@@ -62,7 +62,7 @@ module diptune_cal (
 
   // hold keeps the filter's integrators at VCM and its servos at mid through reset and for
   // HOLD_CYCLES after it, because at the slow corner the supply ramp can otherwise start a
-  // large-signal limit cycle. A calibration asked for meanwhile starts when hold falls
+  // large-signal limit cycle. A calibration asked for meanwhile starts when hold falls.
   logic [6:0] hold_timer;
   logic       start_pending;
 
@@ -83,6 +83,7 @@ module diptune_cal (
         start_pending <= 1'b0;
     end
   end
+
   assign comp_rise = comp_sync & ~comp_last;
   assign comp_edge = comp_sync ^ comp_last;
 

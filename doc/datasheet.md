@@ -34,7 +34,11 @@ The R string is a compensated divider. R2 is a distributed RC line at 38 kHz, an
 
 OUT's DC would otherwise be VCM plus OTA1's input offset, and node A's DC VCM plus OTA2's, because each OTA integrates onto its node. Two slow servos hold both on mid, a divider tap at 0.46 of the supply, which is the centre of the OTAs' window at the lowest supply. Servo 1 compares OUT with mid and drives OTA1's reference input through an 11 MOhm, 18 pF low-pass, which also keeps the filter's signal off that input. Servo 2 compares node A with mid and moves the input of the VCM amplifier through a second 11 MOhm low-pass with 4.5 pF, which shifts VCM and so the damping tap and the relay ladder. Each servo integrates about 15 nS onto 2 pF and its loop crosses unity near 110 Hz with about 89 degrees of phase margin, so the gain at 38 kHz is not changed.
 
-The servos' capacitors are each split between vdd and vss in mid's ratio, 0.46 to 0.54, so their nodes rise with the supply at power-up as mid does, and the loops have only the offsets left to remove. At typ and fast_hot a calibration can therefore start as soon as the supply and the reset are good (row osc_error_powerup). At slow_cold it cannot yet: after power-up the filter falls into a rail-to-rail limit cycle near 23.5 kHz, in normal mode as well as in calibration, and the first count is 25% low (see Limitations).
+The servos' capacitors are each split between vdd and vss in mid's ratio, 0.46 to 0.54, so their nodes rise with the supply at power-up as mid does.
+
+## Power-up and reset
+
+Reset (`rst_n` low) leaves the filter in normal mode at code 32 with every status output low. Through reset and for 100 clock cycles after it the logic asserts an internal signal, hold, which closes transmission gates (hold_switch) from node A and OUT to VCM and from both servo outputs to mid. The filter therefore starts from rest once its bias is up. At the slow corner the supply ramp can otherwise drive it into a rail-to-rail limit cycle near 23.5 kHz, which a calibration would take as the oscillation (25% low in the first count window). A rising `cal_en` during hold is kept, and the calibration starts on the cycle after hold falls. The servos then settle over a few milliseconds, and a calibration that starts at once meets the oscillation row at every corner (row osc_error_powerup).
 
 ## Calibration
 
@@ -44,6 +48,12 @@ The comparator takes its threshold from OUT itself. A follower on OUT drives one
 
 For each bit from b5 down, the logic discards 2 comparator periods and counts clock cycles over the next 8. A count above the target means the filter is slow, so the bit is kept. After b0 the logic compares the counts of the two codes that bracket the target, latches the nearer, and restores normal mode. `cal_done` rises 0.5 ms later, when the ring-down of the restore is below 1 mV.
 
+### Target pin
+
+`target` carries the number of clock cycles that 8 periods of the wanted centre frequency take, rounded to the nearest integer: target = 8 f_clk / f_target, 211 for 38.0 kHz with the 1 MHz clock (210.5 exactly, so the rounding adds up to 0.24% of error). The pin is static and is read at every count decision. A count above the target means the filter is slow and the bit is kept. Targets from 180 to 307 (26.1 to 44.4 kHz) lie within the tuning range at every corner. Outside it the calibration ends at code 0 or 63 with `cal_range` asserted, and a target outside the range of any corner has no meaning for the filter.
+
+### Status
+
 | case | code held | status |
 |---|---|---|
 | target inside the range | nearest code | cal_done |
@@ -52,48 +62,118 @@ For each bit from b5 down, the logic discards 2 comparator periods and counts cl
 | no comparator edge for 150 cycles, twice | 32 | cal_fault |
 | calibration longer than 5 ms | 32 | cal_fault |
 
-The first 150-cycle silence repeats the kick. Reset leaves normal mode at code 32.
+The first 150-cycle silence repeats the kick.
 
-## Characteristics
+## Calibration logic
 
-The figures below come from the sign-off run that CI made of commit e3db3f1 (`signoff run signoff/diptune.toml` on a clean clone): schematic netlists of the blocks, with the tail-DAC array extracted from its layout in both OTAs, no mismatch unless a row says so. The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF.
+`diptune_cal` is synthesisable SystemVerilog, synchronous to `clk` with an asynchronous reset. `comp_out` and `cal_en` pass two-flop synchronisers. The search, the final bracket, the watchdog and the time-out are described under Calibration, and every output leaves a flip-flop.
+
+| figure | value | source |
+|---|---|---|
+| flip-flops | 113 | routed netlist |
+| die | 248 um by 248 um, 16,827 um2 of cells | flow |
+| setup slack at the slow and fast Liberty, 5% derate | 9.07 and 9.61 ns | flow bench |
+| hold slack at the slow and fast Liberty, 5% derate | 0.417 and 0.146 ns | flow bench |
+| detailed-route violations | 0 | flow bench |
+| supply current at the typical Liberty, estimate | 8.9 uA (10.7 uW) | flow bench |
+
+The implementation runs through the kit's stock OpenROAD flow (`flow/run.sh`, or `make flow`) at the 1 MHz clock, repaired at the slow and the fast corner, and is timed one corner at a time with the routed parasitics. The setup figures are set by the 10 ns bound on the wires from `cal_en` and `comp_out` to their first flip-flops, and the clocked paths have about 595 ns to spare. The supply current is an estimate from `report_power` at the typical Liberty (1.2 V, 25 C) with the routed parasitics, the 1 MHz clock and 0.1 toggles per cycle on every other net. The flip-flops take 60% and the clock tree 26% of it, and both run in normal mode too, because the logic has no clock gating.
+
+The logic is verified by three benches. The logic bench runs `diptune_cal` around the real-number model in Verilator, with the model's parameters of each corner, through 26 cases at each corner: calibrations over targets, f0 scales and clock phases, 0.5 LSB of DNL either way, both ends of the range, a comparator with no edge, one edge, edges that stop, a late start, the 5 ms time-out, reset in the middle of a run and `cal_en` during hold. Each case checks the latched code against the nearest code that the model's counts allow (within 2 counts, because each count window can be one cycle off and the bracket compares two of them), the time, hold and the status outputs. The reset test in Icarus starts every flip-flop and input unknown and samples every output bit at 47 points during and after reset, and fails on any unknown or wrong bit. A separate Icarus bench with an idealised comparator (`make logic-test`) covers the same sequences cycle by cycle.
+
+## Real-number model
+
+`diptune_model` (model/diptune_model.sv) is a timed real-number model of the analog core for the logic. It takes `osc_en`, `kick`, `comp_en` and the code and drives `comp_out`, and it gives the small-signal f0, the oscillation frequency, the gain and the bandwidth at the present code. Its equations are those of the filter:
+
+    units = 32 + sum of the weights of the bits that are set
+    Gm    = Gm_unit units (1 - bow (units - 64))
+    f0    = Gm / (2 pi sqrt(C1 C2))
+    H0    = Gm Rt / (Gm R1 + 1 + Go Rt)      Q = H0 sqrt(C2/C1)      d = 1/Q + 2 phi_Gm
+    gain  = H0 / (Q d)                       bandwidth = f0 d
+    f_osc = f0 (1 + offset_32 - (tan(lag) - tan(lag_32)) / (2 Q_osc)),   lag = 2 pi f0 t_comp + asin(h / 2A),   Q_osc = 2 pi f0 C2 Rt
+
+The oscillation offset is the one simulated at code 32, carried to other codes by the comparator's lag. When `kick` falls the first comparator edge follows after the simulated start time, and `comp_out` then toggles every half period of the oscillation at the code of the moment.
+
+The parameters of a corner stand in one include file (model/CORNER/diptune_corner.svh), written by the model bench from block simulations at that corner: the two OTAs with the blocks that sense their outputs (Gm against the code, its phase, the output conductance and the capacitance at A and OUT), the tail DAC alone (the weight of each bit), C1, C2 and the compensated string as they stand in the biquad with the next stage's 1 pF, the project's comparator testbench (delay and hysteresis), and the relay oscillation of the analog core at code 32 (offset, amplitude and start). The committed files were copied from the sign-off run of commit 92b7712, whose values the table gives (`make model-corners` writes them again), and serve the logic bench.
 
 | parameter | typ | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| f0 at code 0 | 20.7 | 16.5 | 26.0 | kHz |
-| f0 at code 63 | 56.8 | 44.5 | 72.2 | kHz |
-| code nearest 38.0 kHz | 29 | 47 | 16 | |
-| f0 at that code | 38.04 | 37.88 | 38.39 | kHz |
-| peak gain | 20.14 | 19.89 | 20.21 | dB |
-| gain at 38.0 kHz | 20.14 | 19.88 | 20.03 | dB |
-| gain at 38.0 kHz from a 50 ohm source | 20.55 | 20.31 | 20.39 | dB |
-| -3 dB bandwidth | 3.71 | 3.82 | 3.70 | kHz |
-| HD3 at 20 mV peak in | -69.1 | -50.0 | -63.0 | dBc |
-| OUT peak at 20 mV in | 208 | 197 | 211 | mV |
-| oscillation amplitude at code 32 | 64.6 | 83.0 | 65.8 | mV |
-| oscillation against AC f0 at code 32 | -0.16 | -0.04 | -0.29 | % |
-| enable to end of first count window | 450 | 565 | 362 | us |
-| ring-down by 40 dB after a restore | 473 | 568 | 271 | us |
-| OTA Gm at codes 0, 26 and 63 | 2.62, 4.60, 7.20 | 2.39, 4.16, 6.44 | 2.83, 4.99, 7.89 | uS |
-| OTA Gm phase at 38 kHz, code 26 | -0.01 | -0.03 | -0.26 | mrad |
-| OTA output resistance | 618 | 489 | 593 | MOhm |
-| OTA input offset, no mismatch | 0.09 | 0.07 | 0.13 | mV |
-| OTA supply current | 7.38 | 6.94 | 7.83 | uA |
-| damping tap phase against OUT at 38 kHz | -2.8 | +35.5 | -45.9 | mrad |
-| DC servo loop: unity gain, phase margin | 108 Hz, 88.8 deg | 116 Hz, 88.5 deg | 104 Hz, 89.0 deg | |
-| comparator hysteresis | 4.64 | 4.34 | 4.55 | mV |
-| comparator delay | 176 | 185 | 167 | ns |
-| comparator current, calibration only | 2.17 | 1.90 | 2.50 | uA |
-| VCM | 0.552 | 0.496 | 0.607 | V |
-| VCM against 0.46 of the supply | -0.31 | -0.39 | -0.23 | mV |
-| VCM output impedance at 38 kHz | 15.9 | 15.3 | 18.0 | kOhm |
-| supply current, normal mode | 17.29 | | | uA |
+| Gm_unit, Gm per tail unit at 64 units | 78.79 | 68.19 | 90.17 | nS |
+| bow | 1.232 | 1.494 | 1.026 | 1e-3 per unit |
+| weights of bits 0 to 5 | 0.998, 1.999, 4.000, 8.001, 16.00, 32.00 | 1.000, 2.001, 4.002, 8.003, 16.01, 32.00 | 0.976, 1.977, 3.979, 7.983, 15.99, 32.00 | units |
+| DAC unit current | 19.03 | 17.94 | 20.23 | nA |
+| phi_Gm, excess phase at 38 kHz | -0.12 | -0.33 | -0.09 | mrad |
+| C1 and C2 with the nodes' parasitics | 20.15, 20.16 | 22.15, 21.99 | 18.16, 18.34 | pF |
+| R1 and R2 | 0.850, 10.60 | 0.931, 11.61 | 0.771, 9.62 | MOhm |
+| Go, at each OTA output besides the string | 2.21 | 2.49 | 2.57 | nS |
+| oscillation offset at code 32 | -0.171 | -0.050 | -0.281 | % |
+| oscillation amplitude at code 32 | 62.0 | 85.6 | 64.0 | mV |
+| comparator delay t_comp and hysteresis h | 176, 4.64 | 185, 4.34 | 167, 4.55 | ns, mV |
+| end of kick to first comparator edge | 12.1 | 13.3 | 14.1 | us |
 
-With device mismatch (ac bench, 8 samples at each corner, of which the gain and bandwidth rows judge those at typ) the gain stays within 19.76 to 20.25 dB and the bandwidth within 3.58 to 3.85 kHz, f0 at code 63 is 43.34 kHz or more at slow_cold and f0 at code 0 26.67 kHz or less at fast_hot. The OTA's input offset (a sigma of 13 to 15 mV in the OTA's redesign, see the design failures) is removed by the servos: at slow_cold, OUT's DC lies within 3.69 mV of mid and node A's within 3.96 mV at three sigma of 8 samples (offset bench), and HD3 stays between -55.8 and -47.6 dBc in 8 samples. The oscillation against the AC f0 lies between -0.18% and -0.14% in 4 samples at typ.
+The model bench then compares the model's f0 with an AC sweep of the whole filter on transistors, and calibrates the model with the real logic 88 times at each corner: 11 positions of the f0 scale that put 38.0 kHz at every tenth of the code step below the carry nearest it, 0.5 LSB of DNL either way on that carry, and 4 clock phases. The worst error and the longest time are the model's rows.
 
-A full calibration on transistors at typ, with a 20 mV tone at 40 kHz on the source while the filter oscillates, latches code 29 (f0 of 38.04 kHz, +0.098%) 1.853 ms after `cal_en`, and `cal_done` follows at 2.353 ms with 0.56 mV of ringing left on OUT (`make calibrate`, run of commit c89478b, which has the same circuit as e3db3f1). The sign-off run's own calibration at typ (commit e3db3f1) gives the same: code 29, +0.098%, 1.854 ms to the latched code and 0.56 mV of ringing at cal_done.
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| model f0 at codes 0, 32 and 63 (kHz) | 20.69, 39.82, 56.84 | 16.49, 31.47, 44.56 | 25.99, 50.32, 72.26 |
+| transistor f0 at codes 0, 32 and 63 (kHz) | 20.70, 39.75, 56.76 | 16.46, 31.38, 44.48 | 26.02, 50.31, 72.14 |
+| calibration at scale 1, no DNL: code, error | 29, +0.24% | 47, -0.04% | 15, -1.22% |
+| worst error of 88 calibrations | -1.17% | -1.15% | +1.57% |
+| longest enable to latched code | 1.96 ms | 2.04 ms | 1.88 ms |
 
-The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw files of the ac bench and of `make calibrate`.
+The model agrees with the whole filter on transistors within 0.32% at the three codes. Its worst calibration error comes from the code step itself: at fast_hot, where 38.0 kHz needs code 15 or 16 on the b4 carry, one step is about 2% of f0, and 0.5 LSB of DNL on that carry makes the step 1.5 LSB, so the worst case lies just beyond the specification's stretch bound of 1.5% while the binding 3% holds with margin. The enable times include the wait for hold, because the sweep raises `cal_en` 5 cycles after each reset.
+
+## Characteristics
+
+The figures below come from the sign-off run that CI made of commit 92b7712 (`signoff run signoff/diptune.toml` on a clean clone), with no mismatch unless a row says so. The source column says where each comes from: the transistor circuit with the blocks' schematic netlists and the tail-DAC array extracted from its layout in both OTAs (transistors), or the real-number model with the parameters that the same run simulated at that corner (model). The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF. The limit column gives the specification's limit, or the project's own where the specification has none.
+
+| parameter | limit | typ | slow_cold | fast_hot | unit | source |
+|---|---|---|---|---|---|---|
+| centre frequency after calibration, worst of 88 | within 3% | -1.17 | -1.15 | +1.57 | % | model |
+| enable to latched code, longest of 88 | 5 or less | 1.96 | 2.04 | 1.88 | ms | model |
+| model f0 against transistors, code 0 | within 1.5% | -0.01 | +0.16 | -0.13 | % | model, transistors |
+| model f0 against transistors, code 32 | within 1.5% | +0.17 | +0.32 | +0.03 | % | model, transistors |
+| model f0 against transistors, code 63 | within 1.5% | +0.15 | +0.19 | +0.17 | % | model, transistors |
+| calibrated f0 error, full calibration | within 3% | see below | | | | transistors |
+| f0 at code 0 | 34 or less | 20.7 | 16.5 | 26.0 | kHz | transistors |
+| f0 at code 63 | 43 or more | 56.8 | 44.5 | 72.1 | kHz | transistors |
+| code nearest 38.0 kHz | | 29 | 47 | 16 | | transistors |
+| f0 at that code | | 38.03 | 37.88 | 38.38 | kHz | transistors |
+| peak gain | | 20.14 | 19.89 | 20.21 | dB | transistors |
+| gain at 38.0 kHz | 18.5 to 21.5 | 20.14 | 19.87 | 20.03 | dB | transistors |
+| gain at 38.0 kHz from a 50 ohm source | 18.5 to 21.5 | 20.55 | 20.31 | 20.39 | dB | transistors |
+| -3 dB bandwidth | 2.8 to 5.2 | 3.71 | 3.82 | 3.70 | kHz | transistors |
+| HD3 at 20 mV peak in | -32 or less | -69.1 | -50.0 | -63.0 | dBc | transistors |
+| OUT peak at 20 mV in | | 208 | 197 | 211 | mV | transistors |
+| oscillation against AC f0 at code 32 | within 1.5% | -0.17 | -0.04 | -0.29 | % | transistors |
+| the same, first window after power-up | within 1.5% | -0.20 | -0.13 | -0.26 | % | transistors |
+| oscillation amplitude at code 32 | 60 to 120 | 64.3 | 82.5 | 66.1 | mV | transistors |
+| enable to end of first count window | 1000 or less | 533 | 648 | 445 | us | transistors |
+| ring-down by 40 dB after a restore | 1000 or less | 473 | 568 | 271 | us | transistors |
+| OTA Gm at codes 0, 26 and 63 | | 2.62, 4.60, 7.20 | 2.39, 4.16, 6.43 | 2.83, 4.99, 7.89 | uS | transistors |
+| OTA Gm phase at 38 kHz, code 26 | within 2 | -0.01 | -0.03 | -0.26 | mrad | transistors |
+| OTA output resistance | 120 or more | 618 | 489 | 593 | MOhm | transistors |
+| OTA Gm compression at 120 mV | 0.3 or less | 0.10 | 0.05 | 0.19 | % | transistors |
+| OTA input offset, no mismatch | | 0.09 | 0.07 | 0.13 | mV | transistors |
+| OTA supply current | | 7.38 | 6.94 | 7.83 | uA | transistors |
+| damping tap phase against OUT at 38 kHz | within 2 | -2.8 | +35.5 | -45.9 | mrad | transistors |
+| DC servo loop: unity gain, phase margin | 45 deg or more | 108 Hz, 88.8 deg | 116 Hz, 88.5 deg | 104 Hz, 89.0 deg | | transistors |
+| comparator hysteresis | 2 to 8 | 4.64 | 4.34 | 4.55 | mV | transistors |
+| comparator delay | 300 or less | 176 | 185 | 167 | ns | transistors |
+| comparator current, calibration only | | 2.17 | 1.90 | 2.50 | uA | transistors |
+| VCM | | 0.552 | 0.496 | 0.607 | V | transistors |
+| VCM against 0.46 of the supply | within 10 | -0.31 | -0.39 | -0.23 | mV | transistors |
+| VCM output impedance at 38 kHz | | 15.9 | 15.3 | 18.0 | kOhm | transistors |
+| supply current, normal mode, analog | 28 or less | 17.29 | | | uA | transistors |
+| supply current of the logic, estimate | | 8.9 | | | uA | flow's power report |
+
+With device mismatch (ac bench, 8 samples at each corner, of which the gain and bandwidth rows judge those at typ) the gain stays within 19.76 to 20.24 dB and the bandwidth within 3.58 to 3.85 kHz, f0 at code 63 is 43.33 kHz or more at slow_cold and f0 at code 0 26.67 kHz or less at fast_hot. The OTA's input offset (a sigma of 13 to 15 mV, see the design failures) is removed by the servos: at slow_cold, OUT's DC lies within 3.7 mV of mid and node A's within 4.0 mV at three sigma of 8 samples (offset bench), and HD3 stays between -55.7 and -47.6 dBc in 8 samples. The oscillation against the AC f0 lies between -0.40% and -0.22% in 4 samples at typ, and f0 rises with every code in 8 samples at typ (smallest step 480 Hz).
+
+### Full calibrations on transistors
+
+FULLCAL
+
+The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw files of the ac bench and of `make calibrate` at typ.
 
 ![Response at codes 0 and 63 and at the code nearest 38 kHz, typ](response.png)
 
@@ -103,18 +183,17 @@ The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw
 
 Each OTA's tail is an NMOS unit array (`dac_array`): 4 diode-connected reference units take idac, 32 base units are always on, and bits d5 to d0 switch 32, 16, 8, 4, 2 and 1 units, so the tail carries (32 + code) units. Every unit is 0.6 um by 34 um, so that the current mismatch of one unit stays near 1.5%. The layout is drawn by a Magic Tcl script (layout/dac_array.tcl) and built into GDS by `make`: 99 identical units on one pitch and in one orientation, in 33 rows of 3 columns, with every group placed in pairs mirrored through the array's centre (d0 takes the centre), a full ring of dummy units with their gates on vss, and one Metal3 track for each net over every unit. The schematic carries the same dummies, so LVS compares 175 devices.
 
-In the sign-off run of `signoff run signoff/dac_array.toml` in CI (commit e3db3f1) DRC finds no violation, LVS matches 175 devices and 9 ports, the extraction adds 1851 fF of wiring capacitance, and the array bench on the extracted netlist gives a worst DNL of 0.174 LSB in 8 mismatch samples at typ (limit 0.5 LSB), with an LSB of 19.0 to 19.3 nA. The array covers 10,722 um2. The project's own kit-rule script (scripts/kit_rules.py, run by `make test`) puts the farthest N+ region 17.9 um from a substrate tie (rule LU.b: 20 um) and no violation of the wide-metal spacing rules: M1.e and M3.e find no neighbour within their spacing of a wide line, and the array has no Metal2, Metal4 or Metal5 line wide enough for their rules, nor any line wider than 10 um. The diptune configuration simulates this extracted array in both OTAs.
+In the sign-off run of `signoff run signoff/dac_array.toml` in CI (commit 92b7712) DRC finds no violation, LVS matches 175 devices and 9 ports, the extraction adds 1851 fF of wiring capacitance, and the array bench on the extracted netlist gives a worst DNL of 0.174 LSB in 8 mismatch samples at typ (limit 0.5 LSB), with an LSB of 19.0 to 19.3 nA. The array covers 10,722 um2. The project's own kit-rule script (scripts/kit_rules.py, run by `make test`) puts the farthest N+ region 17.9 um from a substrate tie (rule LU.b: 20 um) and no violation of the wide-metal spacing rules: M1.e and M3.e find no neighbour within their spacing of a wide line, and the array has no Metal2, Metal4 or Metal5 line wide enough for their rules, nor any line wider than 10 um. The diptune configuration simulates this extracted array in both OTAs.
 
 ![Tail-DAC unit array, drawn by layout/dac_array.tcl (make layout-plot)](dac_array.png)
 
 ## Supply current
 
-The whole circuit takes 17.29 uA in normal mode at typ (idd bench in the sign-off run), of which the two OTAs take 14.8 uA (7.38 uA each, ota bench). The bias block, the VCM amplifier and its divider (1.32 uA, vcm bench), the two servos (0.1 uA each) and the reference branch take the rest. The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply.
+The analog circuit takes 17.29 uA in normal mode at typ (idd bench in the sign-off run), of which the two OTAs take 14.8 uA (7.38 uA each, ota bench). The bias block, the VCM amplifier and its divider (1.32 uA, vcm bench), the two servos (0.1 uA each) and the reference branch take the rest. The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply. The flow's power report puts it at 8.9 uA at the typical Liberty and 1 MHz, an estimate, so the whole IP takes about 26.2 uA against the specification's 28 uA.
 
 ## Limitations
 
-- **Power-up at slow_cold.** From rest at ss, 1.08 V, 0 C, with the source's DC rising with the supply, the filter falls into a rail-to-rail limit cycle near 23.5 kHz, already in normal mode, and a calibration started then counts it: the first count window lies 24.96% below the AC f0 (osc_powerup bench in the sign-off run of commit e3db3f1). At typ and fast_hot the same bench is met (+0.03% and -0.05%). At the corner crossings (`make crossings`) it appears at both crossings with ss transistors and at neither with ff. The row is open in `signoff/pending`, and the design failures record the attempts.
-- **Damping tap phase.** The compensated R string holds the tap within 2.8 mrad of OUT at typ only (+35.5 mrad at slow_cold, -45.9 mrad at fast_hot). The gain, bandwidth and oscillation rows, which it feeds, are met at every corner.
-- **Calibration on transistors** runs at typ only. The real-number model that is to cover every corner, and its sweep of the f0 scale, are not built yet.
-- **Logic supply current** is not simulated, because d_cosim carries no supply.
-
+- **Damping tap phase.** The compensated R string holds the tap within 2.8 mrad of OUT at typ only (+35.5 mrad at slow_cold, -45.9 mrad at fast_hot), because the compensating cmim and the rppd's own capacitance take independent corners. The gain, bandwidth and oscillation rows, which it feeds, are met at every corner. The row stays open as out of reach.
+- **Large-signal limit cycle.** At the slow corner the filter has a rail-to-rail limit cycle near 23.5 kHz besides its stable operating point. The hold through reset keeps the supply ramp from starting it, but whether an overload at the input can start it in normal mode was not simulated.
+- **Logic current.** The clock runs the calibration logic's 113 flip-flops in normal mode too, which takes about a third of the IP's estimated current. The logic has no clock gating.
+- **Calibration error.** The worst model calibration at fast_hot lies at +1.57%, within the specification's 3% and just beyond its stretch bound of 1.5%, because one code step there is about 2% of f0.
