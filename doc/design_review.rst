@@ -76,7 +76,7 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - The model bench would run one calibration per corner at one chance position on the code grid, so an offset that passes its own row can still exceed 3% after calibration.
      - serious
      - The model bench must sweep the f0 scale across one full code step at each corner, with 0.5 LSB of DNL and several clock phases, and report the worst error.
-     - model bench: 11 positions of the f0 scale across the step below the nearest carry, 0.5 LSB of DNL either way and 4 clock phases, 88 calibrations at each corner, worst error and time (rows calibration and latch_time).
+     - model bench: 11 positions of the f0 scale across the step below the nearest carry, 0.5 LSB of DNL either way and 4 clock phases, 88 calibrations at each corner besides the one at scale 1, worst error and time (rows calibration and latch_time).
    * - R11
      - The OTA's input offset (sigma 46 mV in the first build) moved OUT's DC off VCM, where the comparator's threshold was, so the oscillation stayed on one side and 3 of 4 osc mismatch samples gave no figure. The same offsets took the swing margin at OUT and A at slow_cold.
      - serious

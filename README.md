@@ -31,8 +31,8 @@ The specification's rows:
 
 | figure | specification | typ | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| centre frequency after calibration, worst of 88 calibrations | within 3% | -1.17% | -1.15% | +1.57% | model | met; the stretch bound of 1.5% is missed at fast_hot |
-| enable to latched code, longest of 88 | 5 ms or less | 1.96 ms | 2.04 ms | 1.88 ms | model | met |
+| centre frequency after calibration, worst of 89 calibrations | within 3% | -1.17% | -1.15% | +1.57% | model | met; the stretch bound of 1.5% is missed at fast_hot |
+| enable to latched code, longest of 89 | 5 ms or less | 1.96 ms | 2.04 ms | 1.88 ms | model | met |
 | model f0 against transistors at codes 0, 32 and 63 | within 1.5% | -0.01, +0.17, +0.15% | +0.16, +0.32, +0.19% | -0.13, +0.03, +0.17% | model, transistors | met |
 | calibrated f0 error, full calibration | within 3% | +0.075% (code 29) | | | transistors | met at typ; slow_cold and fast_hot are recorded by `make calibrate` |
 | enable to latched code, full calibration | 5 ms or less | 1.938 ms | | | transistors | met at typ |

@@ -26,7 +26,7 @@ In normal mode OTA1 integrates the difference between OUT and VCM onto node A, w
 
     w0 = Gm / sqrt(C1 C2)      H0 = Gm Rt / (Gm R1 + 1 + Go Rt + Gm^2 Rs Rt)      Q = H0 sqrt(C2/C1)
 
-where Rt = R1 + R2, Go is the OTAs' output conductance referred to OUT and Rs the source resistance at inp. OTA1's output current returns through C1 into the source, which is the Gm^2 Rs term. At 1 kOhm it costs 0.41 dB of gain at typ against a 50 ohm source (20.14 against 20.55 dB, rows gain and gain_low_source of the sign-off run of commit e3db3f1), and a source above 1 kOhm is not supported. In calibration C1 is switched off inp, so Rs does not enter the oscillator's Q_osc = w0 C2 Rt.
+where Rt = R1 + R2, Go is the OTAs' output conductance referred to OUT and Rs the source resistance at inp. OTA1's output current returns through C1 into the source, which is the Gm^2 Rs term. At 1 kOhm it costs 0.41 dB of gain at typ against a 50 ohm source (20.14 against 20.55 dB, rows gain and gain_low_source of the sign-off run of commit 92b7712), and a source above 1 kOhm is not supported. In calibration C1 is switched off inp, so Rs does not enter the oscillator's Q_osc = w0 C2 Rt.
 
 The R string is a compensated divider. R2 is a distributed RC line at 38 kHz, and two cmim capacitors across it bring the tap within 3 mrad of OUT at the typical corner.
 
@@ -50,7 +50,7 @@ For each bit from b5 down, the logic discards 2 comparator periods and counts cl
 
 ### Target pin
 
-`target` carries the number of clock cycles that 8 periods of the wanted centre frequency take, rounded to the nearest integer: target = 8 f_clk / f_target, 211 for 38.0 kHz with the 1 MHz clock (210.5 exactly, so the rounding adds up to 0.24% of error). The pin is static and is read at every count decision. A count above the target means the filter is slow and the bit is kept. Targets from 180 to 307 (26.1 to 44.4 kHz) lie within the tuning range at every corner. Outside it the calibration ends at code 0 or 63 with `cal_range` asserted, and a target outside the range of any corner has no meaning for the filter.
+`target` carries the number of clock cycles that 8 periods of the wanted centre frequency take, rounded to the nearest integer: target = 8 f_clk / f_target, 211 for 38.0 kHz with the 1 MHz clock (210.5 exactly, so the rounding adds up to 0.24% of error). The pin is static and is read at every count decision. A count above the target means the filter is slow and the bit is kept. Targets from 180 to 307 (26.1 to 44.4 kHz) lie within the tuning range at every corner. For a target beyond the range at the corner of the moment, the calibration ends at code 0 or 63 with `cal_range` asserted.
 
 ### Status
 
@@ -77,7 +77,7 @@ The first 150-cycle silence repeats the kick.
 | detailed-route violations | 0 | flow bench |
 | supply current at the typical Liberty, estimate | 8.9 uA (10.7 uW) | flow bench |
 
-The implementation runs through the kit's stock OpenROAD flow (`flow/run.sh`, or `make flow`) at the 1 MHz clock, repaired at the slow and the fast corner, and is timed one corner at a time with the routed parasitics. The setup figures are set by the 10 ns bound on the wires from `cal_en` and `comp_out` to their first flip-flops, and the clocked paths have about 595 ns to spare. The supply current is an estimate from `report_power` at the typical Liberty (1.2 V, 25 C) with the routed parasitics, the 1 MHz clock and 0.1 toggles per cycle on every other net. The flip-flops take 60% and the clock tree 26% of it, and both run in normal mode too, because the logic has no clock gating.
+The implementation runs through the kit's stock OpenROAD flow (`flow/run.sh`, or `make flow`) at the 1 MHz clock, repaired at the slow and the fast corner, and is timed one corner at a time with the routed parasitics. The setup figures are those of the 10 ns bound on the wires from `cal_en` and `comp_out` to their first flip-flops. The supply current is an estimate from `report_power` at the typical Liberty (1.2 V, 25 C) with the routed parasitics, the 1 MHz clock and 0.1 toggles per cycle on every other net. The flip-flops take 60% and the clock tree 26% of it, and both run in normal mode too, because the logic has no clock gating.
 
 The logic is verified by three benches. The logic bench runs `diptune_cal` around the real-number model in Verilator, with the model's parameters of each corner, through 26 cases at each corner: calibrations over targets, f0 scales and clock phases, 0.5 LSB of DNL either way, both ends of the range, a comparator with no edge, one edge, edges that stop, a late start, the 5 ms time-out, reset in the middle of a run and `cal_en` during hold. Each case checks the latched code against the nearest code that the model's counts allow (within 2 counts, because each count window can be one cycle off and the bracket compares two of them), the time, hold and the status outputs. The reset test in Icarus starts every flip-flop and input unknown and samples every output bit at 47 points during and after reset, and fails on any unknown or wrong bit. A separate Icarus bench with an idealised comparator (`make logic-test`) covers the same sequences cycle by cycle.
 
@@ -111,14 +111,14 @@ The parameters of a corner stand in one include file (model/CORNER/diptune_corne
 | comparator delay t_comp and hysteresis h | 176, 4.64 | 185, 4.34 | 167, 4.55 | ns, mV |
 | end of kick to first comparator edge | 12.1 | 13.3 | 14.1 | us |
 
-The model bench then compares the model's f0 with an AC sweep of the whole filter on transistors, and calibrates the model with the real logic 88 times at each corner: 11 positions of the f0 scale that put 38.0 kHz at every tenth of the code step below the carry nearest it, 0.5 LSB of DNL either way on that carry, and 4 clock phases. The worst error and the longest time are the model's rows.
+The model bench then compares the model's f0 with an AC sweep of the whole filter on transistors, and calibrates the model with the real logic 89 times at each corner: once at scale 1 with no DNL, then at 11 positions of the f0 scale that put 38.0 kHz at every tenth of the code step below the carry nearest it, 0.5 LSB of DNL either way on that carry, and 4 clock phases. The worst error and the longest time are the model's rows.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | model f0 at codes 0, 32 and 63 (kHz) | 20.69, 39.82, 56.84 | 16.49, 31.47, 44.56 | 25.99, 50.32, 72.26 |
 | transistor f0 at codes 0, 32 and 63 (kHz) | 20.70, 39.75, 56.76 | 16.46, 31.38, 44.48 | 26.02, 50.31, 72.14 |
 | calibration at scale 1, no DNL: code, error | 29, +0.24% | 47, -0.04% | 15, -1.22% |
-| worst error of 88 calibrations | -1.17% | -1.15% | +1.57% |
+| worst error of 89 calibrations | -1.17% | -1.15% | +1.57% |
 | longest enable to latched code | 1.96 ms | 2.04 ms | 1.88 ms |
 
 The model agrees with the whole filter on transistors within 0.32% at the three codes. Its worst calibration error comes from the code step itself: at fast_hot, where 38.0 kHz needs code 15 or 16 on the b4 carry, one step is about 2% of f0, and 0.5 LSB of DNL on that carry makes the step 1.5 LSB, so the worst case lies just beyond the specification's stretch bound of 1.5% while the binding 3% holds with margin. The enable times include the wait for hold, because the sweep raises `cal_en` 5 cycles after each reset.
@@ -129,8 +129,8 @@ The figures below come from the sign-off run that CI made of commit 92b7712 (`si
 
 | parameter | limit | typ | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|---|
-| centre frequency after calibration, worst of 88 | within 3% | -1.17 | -1.15 | +1.57 | % | model |
-| enable to latched code, longest of 88 | 5 or less | 1.96 | 2.04 | 1.88 | ms | model |
+| centre frequency after calibration, worst of 89 | within 3% | -1.17 | -1.15 | +1.57 | % | model |
+| enable to latched code, longest of 89 | 5 or less | 1.96 | 2.04 | 1.88 | ms | model |
 | model f0 against transistors, code 0 | within 1.5% | -0.01 | +0.16 | -0.13 | % | model, transistors |
 | model f0 against transistors, code 32 | within 1.5% | +0.17 | +0.32 | +0.03 | % | model, transistors |
 | model f0 against transistors, code 63 | within 1.5% | +0.15 | +0.19 | +0.17 | % | model, transistors |
