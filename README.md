@@ -34,8 +34,8 @@ The specification's rows:
 | centre frequency after calibration, worst of 89 calibrations | within 3% | -1.17% | -1.15% | +1.57% | model | met; the stretch bound of 1.5% is missed at fast_hot |
 | enable to latched code, longest of 89 | 5 ms or less | 1.96 ms | 2.04 ms | 1.88 ms | model | met |
 | model f0 against transistors at codes 0, 32 and 63 | within 1.5% | -0.01, +0.17, +0.15% | +0.16, +0.32, +0.19% | -0.13, +0.03, +0.17% | model, transistors | met |
-| calibrated f0 error, full calibration | within 3% | +0.075% (code 29) | | | transistors | met at typ; slow_cold and fast_hot are recorded by `make calibrate` |
-| enable to latched code, full calibration | 5 ms or less | 1.938 ms | | | transistors | met at typ |
+| calibrated f0 error, full calibration | within 3% | +0.075% (code 29) | -0.33% (code 47) | +0.99% (code 16) | transistors | met at typ in the sign-off run; slow_cold and fast_hot from `make calibrate` on commit 2e61511, whose circuit and logic are those of 92b7712 |
+| enable to latched code, full calibration | 5 ms or less | 1.938 ms | 2.000 ms | 1.841 ms | transistors | met at typ in the sign-off run; the others from `make calibrate` |
 | gain at 38 kHz | 18.5 to 21.5 dB | 20.14 dB | 19.87 dB | 20.03 dB | transistors | met; 8 mismatch samples at typ 20.03 to 20.18 dB (19.76 to 20.24 dB with those at slow_cold and fast_hot) |
 | -3 dB bandwidth | 2.8 to 5.2 kHz | 3.71 kHz | 3.82 kHz | 3.70 kHz | transistors | met; 8 mismatch samples at typ 3.63 to 3.73 kHz (3.58 to 3.85 kHz with those at slow_cold and fast_hot) |
 | f0 at code 0 | 34 kHz or less | 20.7 kHz | 16.5 kHz | 26.0 kHz | transistors | met |

@@ -171,7 +171,20 @@ With device mismatch (ac bench, 8 samples at each corner, of which the gain and 
 
 ### Full calibrations on transistors
 
-FULLCAL
+`make calibrate` runs the whole circuit on transistors, with the logic in d_cosim, through a full calibration at each corner (target 211, 1 kOhm source, a 20 mV tone at 40 kHz on the source while the filter oscillates). Its record, doc/calibration.md, comes from a run on commit 2e61511, whose circuit and logic are those of 92b7712. Beside it stands the model's calibration at scale 1 with no DNL from the sign-off run, with `cal_en` 20 us after the reset in the transistor runs and 5 cycles after it in the model's.
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| latched code, transistors | 29 | 47 | 16 |
+| small-signal f0 at that code, transistors | 38.03 kHz (+0.07%) | 37.88 kHz (-0.33%) | 38.38 kHz (+0.99%) |
+| enable to latched code, transistors | 1.938 ms | 2.000 ms | 1.841 ms |
+| enable to cal_done, transistors | 2.438 ms | 2.499 ms | 2.341 ms |
+| ringing on OUT at cal_done, transistors | 0.56 mV | 0.70 mV | 0.32 mV |
+| latched code, model | 29 | 47 | 15 |
+| model f0 at that code against 38.0 kHz | +0.24% | -0.04% | -1.22% |
+| enable to latched code, model | 1.944 ms | 2.008 ms | 1.848 ms |
+
+The model latches the transistors' code at typ and slow_cold. At fast_hot 38.0 kHz lies near the middle of the step between codes 15 and 16 (about 2%), where one count of the 8-period window decides, and the model takes the lower code. The sign-off run's own calibration on transistors at typ gives the same as the record: code 29, +0.075%, 1.938 ms.
 
 The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw files of the ac bench and of `make calibrate` at typ.
 
