@@ -208,5 +208,6 @@ The analog circuit takes 17.29 uA in normal mode at typ (idd bench in the sign-o
 
 - **Damping tap phase.** The compensated R string holds the tap within 2.8 mrad of OUT at typ only (+35.5 mrad at slow_cold, -45.9 mrad at fast_hot), because the compensating cmim and the rppd's own capacitance take independent corners. The gain, bandwidth and oscillation rows, which it feeds, are met at every corner. The row stays open as out of reach.
 - **Large-signal limit cycle.** At the slow corner the filter has a rail-to-rail limit cycle near 23.5 kHz besides its stable operating point. The hold through reset keeps the supply ramp from starting it, but whether an overload at the input can start it in normal mode was not simulated.
+- **Calibration at once after power-up at a crossing.** At ss, 1.32 V, 0 C with wcs passives, outside the sign-off corners, a calibration that starts as soon as hold falls ends in cal_fault, because OUT still drifts towards mid as the servos settle and the relay stops after one edge (osc_powerup bench, run once). The row is met at the three sign-off corners.
 - **Logic current.** The clock runs the calibration logic's 113 flip-flops in normal mode too, which takes about a third of the IP's estimated current. The logic has no clock gating.
 - **Calibration error.** The worst model calibration at fast_hot lies at +1.57%, within the specification's 3% and just beyond its stretch bound of 1.5%, because one code step there is about 2% of f0.

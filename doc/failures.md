@@ -94,6 +94,10 @@ Each entry gives what failed, its cause and the fix.
 
 **f0 at code 63 of 42.3 kHz at slow_cold.** The ota bench's estimate Gm/(2 pi 19 pF) read 51 kHz, but it leaves out the capacitors' wcs corner and the loading of the filter, about 17% in all. 22% of the lift sink now comes from the fold replica, and Gm at typ is set to 4.6 uS (44.4 kHz at slow_cold, ac bench).
 
+## Model
+
+**Model f0 0.4 to 0.6% above the transistors.** The first model bench measured each OTA's Gm with a differential drive and the node capacitances from the OTAs and passives alone, and its f0 came out 0.44%, 0.62% and 0.61% above the whole filter's at codes 0, 32 and 63 at typ (`signoff sim signoff/diptune.toml model --corner typ`). The comparator's follower and the servos' inputs add about 0.17 pF to OUT and node A, which the block simulation left out. The OTA block now drives each OTA on the input that the filter drives (OTA1 on its inverting input, OTA2 on its non-inverting one) and carries the comparator and both servos on its outputs, so that their loads count, and the model then lay within -0.03% to +0.15% of the transistors at typ (the bench's block simulations, run again from a script outside signoff with the same header and netlists).
+
 ## Power-up
 
 **Limit cycle after power-up at slow_cold.** The osc_powerup bench (supply and source rising over 5 us, reset at 5 us, cal_en at 20 us) gave -24.9% at slow_cold in the sign-off run of commit ea74c25, with OUT swinging from 0.03 to 1.05 V at 23.6 kHz, and it was met at typ (+0.01%) and fast_hot. At ss, 1.08 V, 0 C the bias and the OTAs take about 15 us to come up, and the filter already swung rail to rail in normal mode before cal_en (the bench's deck with cal_en moved to 200 and 400 us, run with ngspice outside the bench, -25.0% both times). Three attempts on the start state did not move it: the servo capacitors returned to mid (-24.8%, commit 212582d), split between vdd and vss in mid's ratio (-24.95%), and C2 split the same way (-24.94%). The cycle is a large-signal one: once the OTAs slew, the damping through OTA2 no longer acts, and the slewing lag sustains the swing. At the corner crossings (`make crossings`, run of commit 873fecf) it appeared at both ss crossings (-35.4% and -38.2%) and at neither ff one.
@@ -103,3 +107,5 @@ The fix keeps the filter out of the large-signal state rather than changing its 
 ## Open
 
 **Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 873fecf) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.7 and -49.3 mrad with bcs, and osc_error is met at all four (-0.32% to -0.02%). With every other part built, the row is taken as out of reach: the compensation is a cmim against the rppd's own capacitance, the two take independent corners in the kit (a 10% move of either is about 40 mrad here), and a compensation that tracks would need either R2's body on OUT, whose junction the kit does not model, or a trim per part that the architecture does not have.
+
+**Calibration right after power-up at the slow, cold, high-supply crossing.** With the hold in place, the osc_powerup bench was run again at the two crossings with ss transistors where the limit cycle had appeared (`signoff sim tests/cases/crossings.toml osc_powerup --corner CORNER`, commit 9062665, one run each, outside the crossings record). At ss, 1.08 V, 0 C with bcs passives it gives -0.41%. At ss, 1.32 V, 0 C with wcs passives the limit cycle is gone, but the calibration that starts when hold falls gets one comparator edge and then none: OUT rises from about 0.55 V towards mid (0.607 V) as the servos settle after the release, the comparator's low-passed reference trails that drift, and the relay's first swings (0.535 to 0.628 V) never cross back. The watchdog kicks again and then ends the calibration with cal_fault at 408 us, code 32. The row is met at the three sign-off corners. A longer hold, so that the servos settle before the first kick, or a reference that follows OUT faster during the first periods, are the candidate fixes, and neither has been tried. The case is listed in the open items.
