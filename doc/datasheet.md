@@ -171,7 +171,7 @@ With device mismatch (ac bench, 8 samples at each corner, of which the gain and 
 
 ### Full calibrations on transistors
 
-`make calibrate` runs the whole circuit on transistors, with the logic in d_cosim, through a full calibration at each corner (target 211, 1 kOhm source, a 20 mV tone at 40 kHz on the source while the filter oscillates). Its record, doc/calibration.md, comes from a run on commit 2e61511, whose circuit and logic are those of 92b7712. Beside it stands the model's calibration at scale 1 with no DNL from the sign-off run, with `cal_en` 20 us after the reset in the transistor runs and 5 cycles after it in the model's.
+`make calibrate` runs the whole circuit on transistors, with the logic in d_cosim, through a full calibration at each corner (target 211, 1 kOhm source, a 20 mV tone at 40 kHz on the source while the filter oscillates). Its record (Full calibrations on transistors) comes from a run on commit 2e61511, whose circuit and logic are those of 92b7712. Beside it stands the model's calibration at scale 1 with no DNL from the sign-off run, with `cal_en` 20 us after the reset in the transistor runs and 5 cycles after it in the model's.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
