@@ -25,7 +25,7 @@ The filter is a two-OTA biquad with C1 from the input to node A and C2 from OUT 
 
 ## Results
 
-The figures below come from the sign-off run that CI made of commit 92b7712 on a clean clone with an empty HOME (`.ci/run`, which runs `make test`), which took 60 minutes on 8 cores (its last 8 minutes shared the machine with `make calibrate`), against the 30 minutes that CI aims at; the full calibration on transistors at typ is its longest run. Every transistor bench of the whole circuit simulates the schematic netlists of the blocks, with the tail-DAC unit array extracted from its drawn layout in both OTAs. The model's figures come from the real-number model with the parameters that the same run simulated at each corner. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with resistors and capacitors at their matching extremes. Mismatch rows use fixed seeds. `signoff run signoff/dac_array.toml` ends in SIGNOFF PASS, and `signoff run signoff/diptune.toml` in SIGNOFF OPEN: the one row that fails there, the damping tap's phase, is listed in `signoff/pending`.
+The figures below come from the sign-off run that CI made of commit 92b7712 on a clean clone with an empty HOME (`.ci/run`, which runs `make test`), which took 60 minutes on 8 cores (its last 8 minutes shared the machine with `make calibrate`), against the 30 minutes that CI aims at; the full calibration on transistors at typ is its longest run. CI's run of commit 9062665, which adds the calibration record and the documents, gave the same figures and verdicts in 63 minutes, of which about 25 shared the machine with two runs of the power-up bench at corner crossings. Every transistor bench of the whole circuit simulates the schematic netlists of the blocks, with the tail-DAC unit array extracted from its drawn layout in both OTAs. The model's figures come from the real-number model with the parameters that the same run simulated at each corner. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with resistors and capacitors at their matching extremes. Mismatch rows use fixed seeds. `signoff run signoff/dac_array.toml` ends in SIGNOFF PASS, and `signoff run signoff/diptune.toml` in SIGNOFF OPEN: the one row that fails there, the damping tap's phase, is listed in `signoff/pending`.
 
 The specification's rows:
 
