@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from diptune_meas import acfit, rawfile, tuning
-from diptune_meas.bench import (ROOT, SWITCHING_STEP, BenchError, Run, code_alters, core, figure, rising_edges)
+from diptune_meas.bench import (ROOT, SWITCHING_STEP, BenchError, Run, code_alters, code_bits, core, figure, rising_edges)
 
 FREQUENCY = 38e3
 OMEGA = 2 * math.pi * FREQUENCY
@@ -38,7 +38,7 @@ def printed(text, names):
 
 
 def code_sources(code, vdd):
-    return [f"vb{bit} b{bit} 0 dc {vdd * ((code >> bit) & 1)}" for bit in range(5, -1, -1)]
+    return [f"vb{bit} b{bit} 0 dc {vdd * level}" for bit, level in zip(range(5, -1, -1), code_bits(code))]
 
 
 def references(vdd, held=("icomp", "ilad", "iserv1", "iserv2")):

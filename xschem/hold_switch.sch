@@ -70,7 +70,7 @@ C {lab_pin.sym} 1200 -180 0 1 {name=p33 lab=hold}
 C {lab_pin.sym} 1200 -120 0 1 {name=p34 lab=vss}
 T {servo outputs to mid} 380 220 0 0 0.3 0.3 {}
 T {the servos start from mid, since at power-up they would otherwise leave vcm and the reference
-of ota1 up to 0.1 V off for the best part of a millisecond} 380 140 0 0 0.2 0.2 {}
+of ota1 up to 0.1 V off for the best part of a millisecond; the servos drive only nA, so small gates serve} 380 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {servo 2} 440 350 0 0 0.15 0.15 {}
