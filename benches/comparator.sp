@@ -51,9 +51,10 @@ ren enraw en 1k
 cen en 0 2f
 
 * 10 fF for the relay inverter, the transmission gates and a standard-cell input
-xoff vdd 0 inp1 en ibias out1 comparator
+* hold is low as in every run after the power-up hold, so the reference low-pass works as in use
+xoff vdd 0 inp1 en ibias out1 0 comparator
 cout1 out1 0 10f
-xmid vdd2 0 inp2 en ibias2 out2 comparator
+xmid vdd2 0 inp2 en ibias2 out2 0 comparator
 cout2 out2 0 10f
 
 .option method=gear reltol=1e-4

@@ -71,7 +71,7 @@ def ota_block(run):
     # out2 stands for out and out1 for node a, each with the blocks that sense it in the filter
     mid = 0.46 * run.vdd
     circuit += [
-        "xcomp vdd 0 out2 0 icomp comp_out comparator",
+        "xcomp vdd 0 out2 0 icomp comp_out 0 comparator",
         "ccomp comp_out 0 5f",
         "xservo1 vdd 0 mid out2 iserv1 sout servo",
         "xservo2 vdd 0 mid out1 iserv2 seta servo",

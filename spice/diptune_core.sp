@@ -25,5 +25,5 @@ xrsp rso set vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xcsh set vdd cap_cmim w=37.1u l=37.1u
 xcsl set vss cap_cmim w=40.2u l=40.2u
 xfilter vdd vss inp out vcm hold mid osc_en kick comp_out ipre1 idac1 ipre2 idac2 ilad iserv1 iserv2 seta b5 b4 b3 b2 b1 b0 biquad
-xcomp vdd vss out comp_en icomp comp_out comparator
+xcomp vdd vss out comp_en icomp comp_out hold comparator
 .ends diptune_core

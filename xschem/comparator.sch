@@ -6,8 +6,8 @@ S {}
 E {}
 T {follower} -20 -420 0 0 0.3 0.3 {}
 T {the follower stays on in normal mode (0.05 to 0.23 uA), so the reference is settled when a
-calibration starts. the low-pass needs about 0.5 ms to settle, longer than the time to the first
-count, and a precharge would need a timing signal that the cell does not have} -20 -540 0 0 0.2 0.2 {}
+calibration starts. from rest the low-pass needs about 1 ms to settle (ss, 0 C, wcs), longer than
+the power-up hold, so hold shorts both sections while the filter is clamped at vcm} -20 -540 0 0 0.2 0.2 {}
 T {reference low-pass} 380 -420 0 0 0.3 0.3 {}
 T {two sections keep the ripple at ref near 1% of the swing at f at 38 kHz} 380 -460 0 0 0.2 0.2 {}
 T {bias and enable} 980 -420 0 0 0.3 0.3 {}
@@ -28,6 +28,7 @@ C {ipin.sym} -400 -440 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -410 0 0 {name=p4 lab=en}
 C {iopin.sym} -400 -380 0 0 {name=p5 lab=ibias}
 C {opin.sym} -400 -350 0 0 {name=p6 lab=out}
+C {ipin.sym} -400 -320 0 0 {name=p177 lab=hold}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MF l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {weak inversion, only a gate on out} 40 -250 0 0 0.15 0.15 {}
@@ -321,3 +322,21 @@ C {capa.sym} 4100 600 0 0 {name=C7 m=1 value=1f}
 T {wire load} 4120 590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4100 570 0 1 {name=p175 lab=o4}
 C {lab_pin.sym} 4100 630 0 1 {name=p176 lab=vss}
+T {precharge} 380 520 0 0 0.3 0.3 {}
+T {while hold is high f, mid and ref are one node, so the reference starts at the follower's level when
+the filter is released; 0.3/0.13 charges 5 pF in a few us with 0.8 V of gate drive, and off it has only the
+ripple across it, leaks pA into 8 Mohm and puts under 0.1 mV onto 5 pF at release} 380 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 640 0 0 {name=MH1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {shorts f to mid} 540 690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 610 0 1 {name=p178 lab=f}
+C {lab_pin.sym} 480 640 0 0 {name=p179 lab=hold}
+C {lab_pin.sym} 520 670 0 1 {name=p180 lab=mid}
+C {lab_pin.sym} 520 640 0 1 {name=p181 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 640 0 0 {name=MH2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {shorts mid to ref} 740 690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 610 0 1 {name=p182 lab=mid}
+C {lab_pin.sym} 680 640 0 0 {name=p183 lab=hold}
+C {lab_pin.sym} 720 670 0 1 {name=p184 lab=ref}
+C {lab_pin.sym} 720 640 0 1 {name=p185 lab=vss}
