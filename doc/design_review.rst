@@ -105,8 +105,8 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
    * - R16
      - An rppd low-pass on OUT as the comparator's reference would load OUT, lowering the gain at slow_cold to about 17 dB, and moving the oscillation when switched in only during calibration.
      - serious
-     - An NMOS follower on OUT drives both comparator inputs, one through two RC sections of 8 MOhm rhigh and 5 pF, so OUT sees only a gate. The follower is biased in both modes, so OUT's load does not change at the mode switch.
-     - rows gain, bandwidth and osc_error with the follower in place.
+     - An NMOS follower on OUT drives both comparator inputs, one through two RC sections of 8 MOhm rhigh and 5 pF, so OUT sees only a gate. The follower is biased in both modes, so OUT's load does not change at the mode switch. From rest the RC sections need about 1 ms to settle at the slow, cold crossing, so the power-up hold also joins their nodes, and the reference starts at the follower's level (design failures, Power-up).
+     - rows gain, bandwidth and osc_error with the follower in place; osc_error_powerup at every corner and, outside CI, at the four corner crossings (`make crossings`).
    * - R17
      - Strong-inversion mirrors narrow OUT's window at 1.08 V below the 0.4 V signal swing, and weak-inversion mirrors large enough for a small offset break the phase budget.
      - serious

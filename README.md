@@ -77,7 +77,7 @@ The project's own rows from the design reviews (ota, booster, servo, vcm, compar
 | oscillation against AC f0 from rest at power-up | within 1.5% | -0.20% | -0.13% | -0.26% | met |
 | damping tap phase against OUT at 38 kHz | within 2 mrad | -2.79 mrad | +35.5 mrad | -45.9 mrad | open, out of reach |
 
-The tap phase stays open: the compensating cmim and the rppd's own capacitance take independent corners in the kit, so no fixed trim holds 2 mrad at both extremes, and the three attempts and the analysis are recorded in the design failures. A mrad moves f0 by about 0.004%, and the oscillation rows, which it feeds, are met. The power-up row, open until this build, is met since the logic holds the filter at rest through reset (datasheet, Power-up and reset). Run again outside CI at the two corner crossings with ss transistors, it is met at 1.08 V with bcs passives (-0.41%), while at 1.32 V with wcs passives the calibration that starts as the hold ends stops with cal_fault, and that case is listed in `signoff/pending`. The crossings record itself comes from commit 873fecf, before the hold. The four planted faults are caught: the R string's grading capacitor landed on the tap by the gain row (16.56 dB at slow_cold), the top two code bits swapped in the core's instance line by model_code32 (+30.6 to +31.1% at the three corners), the final bracket keeping the farther code by the logic bench (13 failures), and the array's centre unit wired to d1 by LVS.
+The tap phase stays open: the compensating cmim and the rppd's own capacitance take independent corners in the kit, so no fixed trim holds 2 mrad at both extremes, and the three attempts and the analysis are recorded in the design failures. A mrad moves f0 by about 0.004%, and the oscillation rows, which it feeds, are met. The power-up row, open until this build, is met since the logic holds the filter at rest through reset (datasheet, Power-up and reset). At the slow, cold crossing with the highest supply the calibration that started as the hold ended stopped with cal_fault, because the comparator's reference low-pass had not settled from rest; hold now shorts it as well, and the crossings record (`make crossings`, commit 737037a) meets the power-up row at all four crossings (-0.23% to -0.04%). An input overload of 45 mV or more at slow_cold starts the large-signal limit cycle in normal mode (exploratory runs outside the benches, datasheet, Limitations); no fix was tried. The four planted faults are caught: the R string's grading capacitor landed on the tap by the gain row (16.56 dB at slow_cold), the top two code bits swapped in the core's instance line by model_code32 (+30.6 to +31.1% at the three corners), the final bracket keeping the farther code by the logic bench (13 failures), and the array's centre unit wired to d1 by LVS.
 
 The tail-DAC array (`signoff run signoff/dac_array.toml`): DRC clean, LVS matches 175 devices and 9 ports, 1851 fF of extracted wiring, 10,722 um2. The project's kit-rule script finds the farthest N+ region 17.9 um from a substrate tie (LU.b, 20 um) and no wide-metal spacing violation.
 

@@ -38,13 +38,13 @@ The servos' capacitors are each split between vdd and vss in mid's ratio, 0.46 t
 
 ## Power-up and reset
 
-Reset (`rst_n` low) leaves the filter in normal mode at code 32 with every status output low. Through reset and for 100 clock cycles after it the logic asserts an internal signal, hold, which closes transmission gates (hold_switch) from node A and OUT to VCM and from both servo outputs to mid. The filter therefore starts from rest once its bias is up. At the slow corner the supply ramp can otherwise drive it into a rail-to-rail limit cycle near 23.5 kHz, which a calibration would take as the oscillation (25% low in the first count window). A rising `cal_en` during hold is kept, and the calibration starts on the cycle after hold falls. The servos then settle over a few milliseconds, and a calibration that starts at once meets the oscillation row at every corner (row osc_error_powerup).
+Reset (`rst_n` low) leaves the filter in normal mode at code 32 with every status output low. Through reset and for 100 clock cycles after it the logic asserts an internal signal, hold, which closes transmission gates (hold_switch) from node A and OUT to VCM and from both servo outputs to mid. The filter therefore starts from rest once its bias is up. At the slow corner the supply ramp can otherwise drive it into a rail-to-rail limit cycle near 23.5 kHz, which a calibration would take as the oscillation (25% low in the first count window). Hold also shorts the comparator's reference low-pass (Calibration), so that the reference starts at its settled level. A rising `cal_en` during hold is kept, and the calibration starts on the cycle after hold falls. The servos then settle over a few milliseconds, and a calibration that starts at once meets the oscillation row at every corner (row osc_error_powerup) and at the four corner crossings (`make crossings`, commit 737037a, -0.23% to -0.04%).
 
 ## Calibration
 
 A rising edge on `cal_en` starts a calibration. The logic sets the oscillation mode at code 32, which opens the damping path and connects OTA2's inverting input to the relay node K. C1 is switched from inp to VCM at the same time, so the input is disconnected from the filter and a signal on it cannot pull the oscillation. For the first 4 clock cycles K is held about 50 mV below VCM (the kick), which starts the oscillation. The comparator then compares OUT with its own DC and sets K to VCM - a while OUT is high and VCM + a while it is low, a feedback in phase with OUT whose only loss is the R string.
 
-The comparator takes its threshold from OUT itself. A follower on OUT drives one input directly and the other through two RC sections (8 MOhm and 5 pF each), so the threshold is OUT's own DC and the follower's offset is common to both inputs. OUT sees only the follower's gate, which is biased in both modes. The comparator has about 4.5 mV of hysteresis, so noise at a crossing cannot give a burst of edges, and the logic counts edges only after its two-flop synchroniser.
+The comparator takes its threshold from OUT itself. A follower on OUT drives one input directly and the other through two RC sections (8 MOhm and 5 pF each), so the threshold is OUT's own DC and the follower's offset is common to both inputs. OUT sees only the follower's gate, which is biased in both modes. From rest the low-pass needs about 1 ms to settle (ss, 0 C, wcs passives), longer than the power-up hold, so two small switches join its three nodes while hold is high, and the reference starts at the follower's level when the filter is released. The comparator has about 4.5 mV of hysteresis, so noise at a crossing cannot give a burst of edges, and the logic counts edges only after its two-flop synchroniser.
 
 For each bit from b5 down, the logic discards 2 comparator periods and counts clock cycles over the next 8. A count above the target means the filter is slow, so the bit is kept. After b0 the logic compares the counts of the two codes that bracket the target, latches the nearer, and restores normal mode. `cal_done` rises 0.5 ms later, when the ring-down of the restore is below 1 mV.
 
@@ -207,7 +207,6 @@ The analog circuit takes 17.29 uA in normal mode at typ (idd bench in the sign-o
 ## Limitations
 
 - **Damping tap phase.** The compensated R string holds the tap within 2.8 mrad of OUT at typ only (+35.5 mrad at slow_cold, -45.9 mrad at fast_hot), because the compensating cmim and the rppd's own capacitance take independent corners. The gain, bandwidth and oscillation rows, which it feeds, are met at every corner. The row stays open as out of reach.
-- **Large-signal limit cycle.** At the slow corner the filter has a rail-to-rail limit cycle near 23.5 kHz besides its stable operating point. The hold through reset keeps the supply ramp from starting it, but whether an overload at the input can start it in normal mode was not simulated.
-- **Calibration at once after power-up at a crossing.** At ss, 1.32 V, 0 C with wcs passives, outside the sign-off corners, a calibration that starts as soon as hold falls ends in cal_fault, because OUT still drifts towards mid as the servos settle and the relay stops after one edge (osc_powerup bench, run once). The row is met at the three sign-off corners.
+- **Large-signal limit cycle after an overload.** At the slow corner the filter has a rail-to-rail limit cycle near 23.5 kHz besides its stable operating point. The hold through reset keeps the supply ramp from starting it, but an input overload does start it in normal mode: in exploratory runs at slow_cold (a 200 us burst at 38 kHz on the 1 kOhm source, a script outside the benches on the netlists of commit 737037a, one run each) a 30 mV burst rang down, while bursts of 45 mV and more left OUT swinging from 0.04 to 0.97 V after the burst had ended, until the next reset. At typ and fast_hot a 100 mV burst rang down. Keep the input within the linear range (20 mV peak) at the slow corner, or reset the IP after an overload. No fix was tried (design failures, Open).
 - **Logic current.** The clock runs the calibration logic's 113 flip-flops in normal mode too, which takes about a third of the IP's estimated current. The logic has no clock gating.
 - **Calibration error.** The worst model calibration at fast_hot lies at +1.57%, within the specification's 3% and just beyond its stretch bound of 1.5%, because one code step there is about 2% of f0.

@@ -102,10 +102,12 @@ Each entry gives what failed, its cause and the fix.
 
 **Limit cycle after power-up at slow_cold.** The osc_powerup bench (supply and source rising over 5 us, reset at 5 us, cal_en at 20 us) gave -24.9% at slow_cold in the sign-off run of commit ea74c25, with OUT swinging from 0.03 to 1.05 V at 23.6 kHz, and it was met at typ (+0.01%) and fast_hot. At ss, 1.08 V, 0 C the bias and the OTAs take about 15 us to come up, and the filter already swung rail to rail in normal mode before cal_en (the bench's deck with cal_en moved to 200 and 400 us, run with ngspice outside the bench, -25.0% both times). Three attempts on the start state did not move it: the servo capacitors returned to mid (-24.8%, commit 212582d), split between vdd and vss in mid's ratio (-24.95%), and C2 split the same way (-24.94%). The cycle is a large-signal one: once the OTAs slew, the damping through OTA2 no longer acts, and the slewing lag sustains the swing. At the corner crossings (`make crossings`, run of commit 873fecf) it appeared at both ss crossings (-35.4% and -38.2%) and at neither ff one.
 
-The fix keeps the filter out of the large-signal state rather than changing its large-signal behaviour. The logic now asserts a new output, hold, through reset and for 100 clock cycles after it, and a cell of switches (hold_switch) holds node A and OUT at VCM meanwhile, so the OTAs come up with their inputs and outputs at rest. A deck of the analog core alone at slow_cold, with an ideal switch from each integrator node to VCM released at 40 or 100 us after the supply started (run with ngspice outside the benches), showed OUT within 0.46 to 0.49 V from 150 us on, against the rail-to-rail cycle without it. Holding only the integrators was not enough. The osc_powerup bench then gave +3.79% at slow_cold with 161 mV of amplitude, because VCM started 0.1 V below mid and servo 2 took the best part of a millisecond to bring it back, and the osc bench at typ, which starts from a settled operating point taken with hold asserted, gave +13.2%, because servo 1 saw OUT held at VCM with nothing to null and its output went to the rail (`signoff sim signoff/diptune.toml osc_powerup --corner slow_cold` and `... osc --corner typ`, one run each). The servos' outputs are therefore held at mid too. A calibration asked for during hold starts when hold falls. The osc_powerup bench now gives -0.13% at slow_cold with 94 mV of amplitude (`signoff sim signoff/diptune.toml osc_powerup --corner slow_cold`). The large-signal cycle itself remains, and whether an overload at the input can start it in normal mode was not simulated.
+The fix keeps the filter out of the large-signal state rather than changing its large-signal behaviour. The logic now asserts a new output, hold, through reset and for 100 clock cycles after it, and a cell of switches (hold_switch) holds node A and OUT at VCM meanwhile, so the OTAs come up with their inputs and outputs at rest. A deck of the analog core alone at slow_cold, with an ideal switch from each integrator node to VCM released at 40 or 100 us after the supply started (run with ngspice outside the benches), showed OUT within 0.46 to 0.49 V from 150 us on, against the rail-to-rail cycle without it. Holding only the integrators was not enough. The osc_powerup bench then gave +3.79% at slow_cold with 161 mV of amplitude, because VCM started 0.1 V below mid and servo 2 took the best part of a millisecond to bring it back, and the osc bench at typ, which starts from a settled operating point taken with hold asserted, gave +13.2%, because servo 1 saw OUT held at VCM with nothing to null and its output went to the rail (`signoff sim signoff/diptune.toml osc_powerup --corner slow_cold` and `... osc --corner typ`, one run each). The servos' outputs are therefore held at mid too. A calibration asked for during hold starts when hold falls. The osc_powerup bench now gives -0.13% at slow_cold with 94 mV of amplitude (`signoff sim signoff/diptune.toml osc_powerup --corner slow_cold`). The large-signal cycle itself remains (see Open).
+
+**Calibration right after power-up at the slow, cold, high-supply crossing.** With the hold in place, the osc_powerup bench was run again at the two crossings with ss transistors where the limit cycle had appeared (`signoff sim tests/cases/crossings.toml osc_powerup --corner CORNER`, commit 9062665, one run each). At ss, 1.08 V, 0 C with bcs passives it gave -0.41%. At ss, 1.32 V, 0 C with wcs passives the calibration that started when hold fell got one comparator edge and then none, and the watchdog ended it with cal_fault at 408 us. It was first put down to OUT drifting towards mid while the servos settle. The bench's deck run again with the comparator's nodes saved (ngspice outside the bench, commit c298e2b) showed the cause in the comparator instead: its reference low-pass, two sections of 8 MOhm rhigh and 5 pF, starts from 0 V at power-up, and when hold fell at 105 us the reference stood at 0.09 V against 0.29 V at the follower; it was still at 0.32 V, below the follower's level, at 1.2 ms. The comparator alone from rest at that corner (a deck outside the benches, not kept) put the reference at 0.18 V after 200 us and within 1 mV of the follower only near 1 ms. The cell's note had assumed that the follower, biased in normal mode, keeps the reference settled, which holds for every calibration but one asked for at power-up. Two 0.3/0.13 NMOS switches in the comparator now join the follower's output, the middle node and the reference while hold is high, so the reference starts at the follower's level when the filter is released. The same deck then counted edges every 31.1 us from 120 us on and decided the first window at 622 us. `make crossings` on commit 737037a gives -0.12% at that crossing and -0.21%, -0.23% and -0.04% at the other three, and the bench at typ gives -0.09% (`signoff sim signoff/diptune.toml osc_powerup --corner typ`).
 
 ## Open
 
-**Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 873fecf) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.7 and -49.3 mrad with bcs, and osc_error is met at all four (-0.32% to -0.02%). With every other part built, the row is taken as out of reach: the compensation is a cmim against the rppd's own capacitance, the two take independent corners in the kit (a 10% move of either is about 40 mrad here), and a compensation that tracks would need either R2's body on OUT, whose junction the kit does not model, or a trim per part that the architecture does not have.
+**Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 737037a) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.6 and -49.3 mrad with bcs, and osc_error is met at all four (-0.33% to -0.03%). With every other part built, the row is taken as out of reach: the compensation is a cmim against the rppd's own capacitance, the two take independent corners in the kit (a 10% move of either is about 40 mrad here), and a compensation that tracks would need either R2's body on OUT, whose junction the kit does not model, or a trim per part that the architecture does not have.
 
-**Calibration right after power-up at the slow, cold, high-supply crossing.** With the hold in place, the osc_powerup bench was run again at the two crossings with ss transistors where the limit cycle had appeared (`signoff sim tests/cases/crossings.toml osc_powerup --corner CORNER`, commit 9062665, one run each, outside the crossings record). At ss, 1.08 V, 0 C with bcs passives it gives -0.41%. At ss, 1.32 V, 0 C with wcs passives the limit cycle is gone, but the calibration that starts when hold falls gets one comparator edge and then none: OUT rises from about 0.55 V towards mid (0.607 V) as the servos settle after the release, the comparator's low-passed reference trails that drift, and the relay's first swings (0.535 to 0.628 V) never cross back. The watchdog kicks again and then ends the calibration with cal_fault at 408 us, code 32. The row is met at the three sign-off corners. A longer hold, so that the servos settle before the first kick, or a reference that follows OUT faster during the first periods, are the candidate fixes, and neither has been tried. The case is listed in the open items.
+**Limit cycle after an overload at slow_cold.** The rail-to-rail cycle of the slow corner can also be started in normal mode by the input. In exploratory runs of the analog core (a 200 us burst at 38 kHz on the 1 kOhm source, then silence, code 47 at slow_cold, code 29 at typ and code 16 at fast_hot; a script outside the benches on the netlists of commit 737037a, one run each, not kept), a burst of 30 mV peak at slow_cold had rung down to under 10 mV peak to peak 400 us after it ended, while bursts of 45, 60, 100 and 400 mV left OUT swinging from 0.04 to 0.97 V a millisecond after the burst had ended. At typ and fast_hot a 100 mV burst had rung down the same way. The specification's linear range is 20 mV at the input, and an AGC ahead of the filter is later work, but a strong first burst before the AGC acts would leave the filter oscillating until the next reset. No fix was tried. The candidates are an overload detector on OUT that asserts hold for a short time, or a damping path that does not share OTA2's input with the integration, so that it still acts when OTA2 slews.
