@@ -89,14 +89,15 @@ def code_alters(code, vdd):
 
 
 def nodesets(vdd, prefix):
-    """Starting guesses for the operating point: the filter's integrating nodes, the servo loops and the tap sit near mid-rail.
+    """Starting guesses for the operating point: the filter's integrating nodes and the tap sit near mid-rail.
 
     Without them Newton's method found no operating point at some codes and mismatch samples,
-    because node A and both servo outputs have no DC path but their loops. OTA1's reference
-    (vref) and servo 1's output (sout) get none: they sit OTA1's offset away from mid, and a
-    sample with 34 mV of it at slow_cold found no operating point when they were held at mid."""
+    because node A has no DC path but its loops. The servo nodes get none, since each sits
+    off mid by what its servo nulls: a sample at slow_cold found no operating point while
+    OTA1's reference (vref) and servo 1's output (sout) were held at mid, and another while
+    servo 2's output (seta) and its low-passed copy (set) were (design failures, DC servos)."""
     mid = 0.46 * vdd
-    nodes = ["out", "vcm", f"{prefix}.set", f"{prefix}.xfilter.a", f"{prefix}.seta", f"{prefix}.xfilter.tap"]
+    nodes = ["out", "vcm", f"{prefix}.xfilter.a", f"{prefix}.xfilter.tap"]
     return [".nodeset " + " ".join(f"v({node})={mid:.4g}" for node in nodes)]
 
 
