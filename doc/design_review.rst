@@ -51,7 +51,7 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - The supply budget had no room for the cascode bias, a folded pre-stage or the output mirrors, and the logic's current is invisible to d_cosim.
      - minor
      - Budget restated branch by branch at 23.4 uA. The logic's current is an estimate from the flow's power report.
-     - row supply_current (idd bench); the flow bench prints the logic's current estimated from its power report, 8.9 uA at typ in the sign-off run of commit 92b7712.
+     - row supply_current (idd bench); the flow bench prints the logic's current estimated from its power report, 8.9 uA at typ in the sign-off run of commit 005735e.
    * - R9
      - cal_done rose at the restore while OUT still rang at up to 208 mV, which a demodulator would read as a burst.
      - minor

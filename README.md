@@ -25,7 +25,7 @@ The filter is a two-OTA biquad with C1 from the input to node A and C2 from OUT 
 
 ## Results
 
-The figures below come from the sign-off run that CI made of commit 92b7712 on a clean clone with an empty HOME (`.ci/run`, which runs `make test`), which took 60 minutes on 8 cores (its last 8 minutes shared the machine with `make calibrate`), against the 30 minutes that CI aims at; the full calibration on transistors at typ is its longest run. CI's run of commit 9062665, which adds the calibration record and the documents, gave the same figures and verdicts in 63 minutes, of which about 25 shared the machine with two runs of the power-up bench at corner crossings. Every transistor bench of the whole circuit simulates the schematic netlists of the blocks, with the tail-DAC unit array extracted from its drawn layout in both OTAs. The model's figures come from the real-number model with the parameters that the same run simulated at each corner. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with resistors and capacitors at their matching extremes. Mismatch rows use fixed seeds. `signoff run signoff/dac_array.toml` ends in SIGNOFF PASS, and `signoff run signoff/diptune.toml` in SIGNOFF OPEN: the one row that fails there, the damping tap's phase, is listed in `signoff/pending`.
+The figures below come from the sign-off run that CI made of commit 005735e on a clean clone with an empty HOME (`.ci/run`, which runs `make test`), which took 61 minutes on 8 cores, against the 30 minutes that CI aims at; the full calibration on transistors at typ is its longest run. The run before it, of commit c2d3d7e, ended in SIGNOFF FAIL because one mismatch sample found no operating point (design failures, DC servos). Against the earlier runs of 92b7712 and 9062665 the power-up row moved, with the comparator's reference now precharged during hold, as did the comparator's delay at slow_cold (185 to 186 ns) and the top of the gain's mismatch range (20.24 to 20.23 dB); every other figure in the tables below is the same as there. Every transistor bench of the whole circuit simulates the schematic netlists of the blocks, with the tail-DAC unit array extracted from its drawn layout in both OTAs. The model's figures come from the real-number model with the parameters that the same run simulated at each corner. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with resistors and capacitors at their matching extremes. Mismatch rows use fixed seeds. `signoff run signoff/dac_array.toml` ends in SIGNOFF PASS, and `signoff run signoff/diptune.toml` in SIGNOFF OPEN: the one row that fails there, the damping tap's phase, is listed in `signoff/pending`.
 
 The specification's rows:
 
@@ -34,9 +34,9 @@ The specification's rows:
 | centre frequency after calibration, worst of 89 calibrations | within 3% | -1.17% | -1.15% | +1.57% | model | met; the stretch bound of 1.5% is missed at fast_hot |
 | enable to latched code, longest of 89 | 5 ms or less | 1.96 ms | 2.04 ms | 1.88 ms | model | met |
 | model f0 against transistors at codes 0, 32 and 63 | within 1.5% | -0.01, +0.17, +0.15% | +0.16, +0.32, +0.19% | -0.13, +0.03, +0.17% | model, transistors | met |
-| calibrated f0 error, full calibration | within 3% | +0.075% (code 29) | -0.33% (code 47) | +0.99% (code 16) | transistors | met at typ in the sign-off run; slow_cold and fast_hot from `make calibrate` on commit 2e61511, whose circuit and logic are those of 92b7712 |
+| calibrated f0 error, full calibration | within 3% | +0.075% (code 29) | -0.33% (code 47) | +0.99% (code 16) | transistors | met at typ in the sign-off run; slow_cold and fast_hot from `make calibrate` on commit 2e61511, whose circuit and logic are those of 92b7712, before the comparator's precharge switches, which act only while hold is high |
 | enable to latched code, full calibration | 5 ms or less | 1.938 ms | 2.000 ms | 1.841 ms | transistors | met at typ in the sign-off run; the others from `make calibrate` |
-| gain at 38 kHz | 18.5 to 21.5 dB | 20.14 dB | 19.87 dB | 20.03 dB | transistors | met; 8 mismatch samples at typ 20.03 to 20.18 dB (19.76 to 20.24 dB with those at slow_cold and fast_hot) |
+| gain at 38 kHz | 18.5 to 21.5 dB | 20.14 dB | 19.87 dB | 20.03 dB | transistors | met; 8 mismatch samples at typ 20.03 to 20.18 dB (19.76 to 20.23 dB with those at slow_cold and fast_hot) |
 | -3 dB bandwidth | 2.8 to 5.2 kHz | 3.71 kHz | 3.82 kHz | 3.70 kHz | transistors | met; 8 mismatch samples at typ 3.63 to 3.73 kHz (3.58 to 3.85 kHz with those at slow_cold and fast_hot) |
 | f0 at code 0 | 34 kHz or less | 20.7 kHz | 16.5 kHz | 26.0 kHz | transistors | met |
 | f0 at code 63 | 43 kHz or more | 56.8 kHz | 44.5 kHz | 72.1 kHz | transistors | met |
@@ -65,7 +65,7 @@ The project's own rows from the design reviews (ota, booster, servo, vcm, compar
 | VCM amplifier step ringing | 10% or less | 1.5% | 1.2% | 1.6% | met |
 | DC servo loop phase margin | 45 degrees or more | 88.8 | 88.5 | 89.0 | met (unity gain near 110 Hz) |
 | comparator hysteresis | 2 to 8 mV | 4.64 mV | 4.34 mV | 4.55 mV | met |
-| comparator delay | 300 ns or less | 176 ns | 185 ns | 167 ns | met |
+| comparator delay | 300 ns or less | 176 ns | 186 ns | 167 ns | met |
 | OUT's DC against mid, 3 sigma of 8 samples | within 45 mV | | -3.68 mV | | met at slow_cold |
 | node A's DC against mid, 3 sigma of 8 samples | within 45 mV | | -3.96 mV | | met at slow_cold |
 | HD3, 8 mismatch samples | -32 dBc or less | | -55.7 to -47.6 dBc | | met at slow_cold |
@@ -74,7 +74,7 @@ The project's own rows from the design reviews (ota, booster, servo, vcm, compar
 | oscillation amplitude, code 32 | 60 to 120 mV | 64.3 mV | 82.5 mV | 66.1 mV | met |
 | ringing on OUT at cal_done | 1 mV or less | 0.56 mV | | | met at typ |
 | gain, bandwidth, HD3 from a 50 ohm source | as the main rows | 20.55 dB, 3.54 kHz, -68.3 dBc | 20.31 dB, 3.63 kHz, -48.5 dBc | 20.39 dB, 3.54 kHz, -62.1 dBc | met |
-| oscillation against AC f0 from rest at power-up | within 1.5% | -0.20% | -0.13% | -0.26% | met |
+| oscillation against AC f0 from rest at power-up | within 1.5% | -0.09% | +0.07% | -0.21% | met |
 | damping tap phase against OUT at 38 kHz | within 2 mrad | -2.79 mrad | +35.5 mrad | -45.9 mrad | open, out of reach |
 
 The tap phase stays open: the compensating cmim and the rppd's own capacitance take independent corners in the kit, so no fixed trim holds 2 mrad at both extremes, and the three attempts and the analysis are recorded in the design failures. A mrad moves f0 by about 0.004%, and the oscillation rows, which it feeds, are met. The power-up row, open until this build, is met since the logic holds the filter at rest through reset (datasheet, Power-up and reset). At the slow, cold crossing with the highest supply the calibration that started as the hold ended stopped with cal_fault, because the comparator's reference low-pass had not settled from rest; hold now shorts it as well, and the crossings record (`make crossings`, commit 737037a) meets the power-up row at all four crossings (-0.23% to -0.04%). An input overload of 45 mV or more at slow_cold starts the large-signal limit cycle in normal mode (exploratory runs outside the benches, datasheet, Limitations); no fix was tried. The four planted faults are caught: the R string's grading capacitor landed on the tap by the gain row (16.56 dB at slow_cold), the top two code bits swapped in the core's instance line by model_code32 (+30.6 to +31.1% at the three corners), the final bracket keeping the farther code by the logic bench (13 failures), and the array's centre unit wired to d1 by LVS.

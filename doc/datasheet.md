@@ -26,7 +26,7 @@ In normal mode OTA1 integrates the difference between OUT and VCM onto node A, w
 
     w0 = Gm / sqrt(C1 C2)      H0 = Gm Rt / (Gm R1 + 1 + Go Rt + Gm^2 Rs Rt)      Q = H0 sqrt(C2/C1)
 
-where Rt = R1 + R2, Go is the OTAs' output conductance referred to OUT and Rs the source resistance at inp. OTA1's output current returns through C1 into the source, which is the Gm^2 Rs term. At 1 kOhm it costs 0.41 dB of gain at typ against a 50 ohm source (20.14 against 20.55 dB, rows gain and gain_low_source of the sign-off run of commit 92b7712), and a source above 1 kOhm is not supported. In calibration C1 is switched off inp, so Rs does not enter the oscillator's Q_osc = w0 C2 Rt.
+where Rt = R1 + R2, Go is the OTAs' output conductance referred to OUT and Rs the source resistance at inp. OTA1's output current returns through C1 into the source, which is the Gm^2 Rs term. At 1 kOhm it costs 0.41 dB of gain at typ against a 50 ohm source (20.14 against 20.55 dB, rows gain and gain_low_source of the sign-off run of commit 005735e), and a source above 1 kOhm is not supported. In calibration C1 is switched off inp, so Rs does not enter the oscillator's Q_osc = w0 C2 Rt.
 
 The R string is a compensated divider. R2 is a distributed RC line at 38 kHz, and two cmim capacitors across it bring the tap within 3 mrad of OUT at the typical corner.
 
@@ -94,7 +94,7 @@ The logic is verified by three benches. The logic bench runs `diptune_cal` aroun
 
 The oscillation offset is the one simulated at code 32, carried to other codes by the comparator's lag. When `kick` falls the first comparator edge follows after the simulated start time, and `comp_out` then toggles every half period of the oscillation at the code of the moment.
 
-The parameters of a corner stand in one include file (model/CORNER/diptune_corner.svh), written by the model bench from block simulations at that corner: the two OTAs with the blocks that sense their outputs (Gm against the code, its phase, the output conductance and the capacitance at A and OUT), the tail DAC alone (the weight of each bit), C1, C2 and the compensated string as they stand in the biquad with the next stage's 1 pF, the project's comparator testbench (delay and hysteresis), and the relay oscillation of the analog core at code 32 (offset, amplitude and start). The committed files were copied from the sign-off run of commit 92b7712, whose values the table gives (`make model-corners` writes them again), and serve the logic bench.
+The parameters of a corner stand in one include file (model/CORNER/diptune_corner.svh), written by the model bench from block simulations at that corner: the two OTAs with the blocks that sense their outputs (Gm against the code, its phase, the output conductance and the capacitance at A and OUT), the tail DAC alone (the weight of each bit), C1, C2 and the compensated string as they stand in the biquad with the next stage's 1 pF, the project's comparator testbench (delay and hysteresis), and the relay oscillation of the analog core at code 32 (offset, amplitude and start). The committed files were copied from the sign-off run of commit 92b7712, whose values the table gives (`make model-corners` writes them again), and serve the logic bench. The run of commit 005735e wrote values that differ from them in the fourth digit or less, except the comparator's delay at slow_cold (186.1 against 185.3 ns) and the oscillation offset there (-0.047 against -0.050%).
 
 | parameter | typ | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ The model agrees with the whole filter on transistors within 0.32% at the three 
 
 ## Characteristics
 
-The figures below come from the sign-off run that CI made of commit 92b7712 (`signoff run signoff/diptune.toml` on a clean clone), with no mismatch unless a row says so. The source column says where each comes from: the transistor circuit with the blocks' schematic netlists and the tail-DAC array extracted from its layout in both OTAs (transistors), or the real-number model with the parameters that the same run simulated at that corner (model). The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF. The limit column gives the specification's limit, or the project's own where the specification has none.
+The figures below come from the sign-off run that CI made of commit 005735e (`signoff run signoff/diptune.toml` on a clean clone), with no mismatch unless a row says so. The source column says where each comes from: the transistor circuit with the blocks' schematic netlists and the tail-DAC array extracted from its layout in both OTAs (transistors), or the real-number model with the parameters that the same run simulated at that corner (model). The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF. The limit column gives the specification's limit, or the project's own where the specification has none.
 
 | parameter | limit | typ | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ The figures below come from the sign-off run that CI made of commit 92b7712 (`si
 | HD3 at 20 mV peak in | -32 or less | -69.1 | -50.0 | -63.0 | dBc | transistors |
 | OUT peak at 20 mV in | | 208 | 197 | 211 | mV | transistors |
 | oscillation against AC f0 at code 32 | within 1.5% | -0.17 | -0.04 | -0.29 | % | transistors |
-| the same, first window after power-up | within 1.5% | -0.20 | -0.13 | -0.26 | % | transistors |
+| the same, first window after power-up | within 1.5% | -0.09 | +0.07 | -0.21 | % | transistors |
 | oscillation amplitude at code 32 | 60 to 120 | 64.3 | 82.5 | 66.1 | mV | transistors |
 | enable to end of first count window | 1000 or less | 533 | 648 | 445 | us | transistors |
 | ring-down by 40 dB after a restore | 1000 or less | 473 | 568 | 271 | us | transistors |
@@ -159,7 +159,7 @@ The figures below come from the sign-off run that CI made of commit 92b7712 (`si
 | damping tap phase against OUT at 38 kHz | within 2 | -2.8 | +35.5 | -45.9 | mrad | transistors |
 | DC servo loop: unity gain, phase margin | 45 deg or more | 108 Hz, 88.8 deg | 116 Hz, 88.5 deg | 104 Hz, 89.0 deg | | transistors |
 | comparator hysteresis | 2 to 8 | 4.64 | 4.34 | 4.55 | mV | transistors |
-| comparator delay | 300 or less | 176 | 185 | 167 | ns | transistors |
+| comparator delay | 300 or less | 176 | 186 | 167 | ns | transistors |
 | comparator current, calibration only | | 2.17 | 1.90 | 2.50 | uA | transistors |
 | VCM | | 0.552 | 0.496 | 0.607 | V | transistors |
 | VCM against 0.46 of the supply | within 10 | -0.31 | -0.39 | -0.23 | mV | transistors |
@@ -167,11 +167,11 @@ The figures below come from the sign-off run that CI made of commit 92b7712 (`si
 | supply current, normal mode, analog | 28 or less | 17.29 | | | uA | transistors |
 | supply current of the logic, estimate | | 8.9 | | | uA | flow's power report |
 
-With device mismatch (ac bench, 8 samples at each corner, of which the gain and bandwidth rows judge those at typ) the gain stays within 19.76 to 20.24 dB and the bandwidth within 3.58 to 3.85 kHz, f0 at code 63 is 43.33 kHz or more at slow_cold and f0 at code 0 26.67 kHz or less at fast_hot. The OTA's input offset (a sigma of 13 to 15 mV, see the design failures) is removed by the servos: at slow_cold, OUT's DC lies within 3.7 mV of mid and node A's within 4.0 mV at three sigma of 8 samples (offset bench), and HD3 stays between -55.7 and -47.6 dBc in 8 samples. The oscillation against the AC f0 lies between -0.40% and -0.22% in 4 samples at typ, and f0 rises with every code in 8 samples at typ (smallest step 480 Hz).
+With device mismatch (ac bench, 8 samples at each corner, of which the gain and bandwidth rows judge those at typ) the gain stays within 19.76 to 20.23 dB and the bandwidth within 3.58 to 3.85 kHz, f0 at code 63 is 43.33 kHz or more at slow_cold and f0 at code 0 26.67 kHz or less at fast_hot. The OTA's input offset (a sigma of 13 to 15 mV, see the design failures) is removed by the servos: at slow_cold, OUT's DC lies within 3.7 mV of mid and node A's within 4.0 mV at three sigma of 8 samples (offset bench), and HD3 stays between -55.7 and -47.6 dBc in 8 samples. The oscillation against the AC f0 lies between -0.40% and -0.22% in 4 samples at typ, and f0 rises with every code in 8 samples at typ (smallest step 480 Hz).
 
 ### Full calibrations on transistors
 
-`make calibrate` runs the whole circuit on transistors, with the logic in d_cosim, through a full calibration at each corner (target 211, 1 kOhm source, a 20 mV tone at 40 kHz on the source while the filter oscillates). Its record (Full calibrations on transistors) comes from a run on commit 2e61511, whose circuit and logic are those of 92b7712. Beside it stands the model's calibration at scale 1 with no DNL from the sign-off run, with `cal_en` 20 us after the reset in the transistor runs and 5 cycles after it in the model's.
+`make calibrate` runs the whole circuit on transistors, with the logic in d_cosim, through a full calibration at each corner (target 211, 1 kOhm source, a 20 mV tone at 40 kHz on the source while the filter oscillates). Its record (Full calibrations on transistors) comes from a run on commit 2e61511, whose circuit and logic are those of 92b7712, before the comparator's precharge switches, which act only while hold is high. Beside it stands the model's calibration at scale 1 with no DNL from the sign-off run, with `cal_en` 20 us after the reset in the transistor runs and 5 cycles after it in the model's.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -196,7 +196,7 @@ The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw
 
 Each OTA's tail is an NMOS unit array (`dac_array`): 4 diode-connected reference units take idac, 32 base units are always on, and bits d5 to d0 switch 32, 16, 8, 4, 2 and 1 units, so the tail carries (32 + code) units. Every unit is 0.6 um by 34 um, so that the current mismatch of one unit stays near 1.5%. The layout is drawn by a Magic Tcl script (layout/dac_array.tcl) and built into GDS by `make`: 99 identical units on one pitch and in one orientation, in 33 rows of 3 columns, with every group placed in pairs mirrored through the array's centre (d0 takes the centre), a full ring of dummy units with their gates on vss, and one Metal3 track for each net over every unit. The schematic carries the same dummies, so LVS compares 175 devices.
 
-In the sign-off run of `signoff run signoff/dac_array.toml` in CI (commit 92b7712) DRC finds no violation, LVS matches 175 devices and 9 ports, the extraction adds 1851 fF of wiring capacitance, and the array bench on the extracted netlist gives a worst DNL of 0.174 LSB in 8 mismatch samples at typ (limit 0.5 LSB), with an LSB of 19.0 to 19.3 nA. The array covers 10,722 um2. The project's own kit-rule script (scripts/kit_rules.py, run by `make test`) puts the farthest N+ region 17.9 um from a substrate tie (rule LU.b: 20 um) and no violation of the wide-metal spacing rules: M1.e and M3.e find no neighbour within their spacing of a wide line, and the array has no Metal2, Metal4 or Metal5 line wide enough for their rules, nor any line wider than 10 um. The diptune configuration simulates this extracted array in both OTAs.
+In the sign-off run of `signoff run signoff/dac_array.toml` in CI (commit 005735e) DRC finds no violation, LVS matches 175 devices and 9 ports, the extraction adds 1851 fF of wiring capacitance, and the array bench on the extracted netlist gives a worst DNL of 0.174 LSB in 8 mismatch samples at typ (limit 0.5 LSB), with an LSB of 19.0 to 19.3 nA. The array covers 10,722 um2. The project's own kit-rule script (scripts/kit_rules.py, run by `make test`) puts the farthest N+ region 17.9 um from a substrate tie (rule LU.b: 20 um) and no violation of the wide-metal spacing rules: M1.e and M3.e find no neighbour within their spacing of a wide line, and the array has no Metal2, Metal4 or Metal5 line wide enough for their rules, nor any line wider than 10 um. The diptune configuration simulates this extracted array in both OTAs.
 
 ![Tail-DAC unit array, drawn by layout/dac_array.tcl (make layout-plot)](dac_array.png)
 

@@ -72,7 +72,7 @@ Each entry gives what failed, its cause and the fix.
 
 **No operating point in a sample with a large OTA1 offset.** In the sign-off run of commit ea74c25, mismatch sample 3 at slow_cold found no operating point in the ac and hd3 benches (Newton's method, gmin stepping and source stepping all failed, and the benches refuse the fallback). The benches' nodesets held OTA1's reference and servo 1's output at mid, but in that sample OTA1's offset puts them 34 mV lower. Without those two nodesets, dynamic gmin stepping finds the operating point (out 1.8 mV below mid, vref 34 mV below), and the ac bench at typ, slow_cold and fast_hot and the hd3 and offset benches at slow_cold, each with 8 samples, found all their operating points (`signoff sim signoff/diptune.toml BENCH --corner CORNER --samples 8`).
 
-**No operating point in a sample, again, from the nodesets on servo 2.** CI's sign-off run of commit c2d3d7e added the comparator's two precharge switches, which shifts the fixed-seed mismatch draws of every device netlisted after them, and mismatch sample 3 at slow_cold then found no operating point at code 0 in the ac and hd3 benches (Newton's method, gmin stepping and source stepping all failed, and the benches refuse the fallback), so rows f0_code63_mismatch and hd3_mismatch got 7 of 8 values and the run ended in SIGNOFF FAIL. The benches still held servo 2's output (seta) and the VCM amplifier's input (set) at mid. In that sample they sit 4 mV below it, and without those two nodesets Newton's method finds the point directly (OUT 3.0 mV and A 0.8 mV below mid). The operating points of the ac bench's netlists of that run at codes 0, 15, 16, 31, 32, 47, 48 and 63, nominal and 8 samples at each corner, and of the osc bench's whole circuit at typ with its 4 samples, 222 in all (decks outside the benches, not kept), all converged without the fallback once seta and set had no nodeset; with them, sample 3 at slow_cold failed at codes 0 and 16. The benches now set only OUT, VCM, node A and the tap.
+**No operating point in a sample, again, from the nodesets on servo 2.** In CI's sign-off run of commit c2d3d7e, the first with the comparator's two precharge switches, mismatch sample 3 at slow_cold found no operating point at code 0 in the ac and hd3 benches (Newton's method, gmin stepping and source stepping all failed, and the benches refuse the fallback), so rows f0_code63_mismatch and hd3_mismatch got 7 of 8 values and the run ended in SIGNOFF FAIL. The benches still held servo 2's output (seta) and the VCM amplifier's input (set) at mid. In that sample they sit 4 mV below it, and without those two nodesets Newton's method finds the point directly (OUT 3.0 mV and A 0.8 mV below mid). The operating points of the ac bench's netlists of that run at codes 0, 15, 16, 31, 32, 47, 48 and 63, nominal and 8 samples at each corner, and of the osc bench's whole circuit at typ with its 4 samples, 222 in all (decks outside the benches, not kept), all converged without the fallback once seta and set had no nodeset; with them, sample 3 at slow_cold failed at codes 0 and 16. The benches now set only OUT, VCM, node A and the tap. The switches are off in these benches and the comparator is the last block netlisted, and every mismatch figure of CI's next run (commit 005735e) equals that of the runs before the switches, so they changed the path of Newton's method, not the operating point.
 
 **Servos far from their set point after power-up.** The integrating capacitors of both servos, the 18 pF of OTA1's reference low-pass and the 4.5 pF at the VCM amplifier's input returned to vss, so at power-up every one of them started at 0 V and the servos had to slew at about 0.15 V/ms. In a run from rest at typ (an exploratory deck, not kept) OUT was still 0.41 V below mid 3 ms after the supply rose, so a calibration started at power-up would have run with the filter far outside its window. These capacitors were then returned to mid (the servo's own set-point input), so their nodes rose with mid, and the same run put OUT 47 mV and A 92 mV below mid at 0.45 ms. The osc_powerup bench runs the first count window from rest.
 
