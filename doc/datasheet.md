@@ -207,6 +207,6 @@ The analog circuit takes 17.29 uA in normal mode at typ (idd bench in the sign-o
 ## Limitations
 
 - **Damping tap phase.** The compensated R string holds the tap within 2.8 mrad of OUT at typ only (+35.5 mrad at slow_cold, -45.9 mrad at fast_hot), because the compensating cmim and the rppd's own capacitance take independent corners. The gain, bandwidth and oscillation rows, which it feeds, are met at every corner. The row stays open as out of reach.
-- **Large-signal limit cycle after an overload.** At the slow corner the filter has a rail-to-rail limit cycle near 23.5 kHz besides its stable operating point. The hold through reset keeps the supply ramp from starting it, but an input overload does start it in normal mode: in exploratory runs at slow_cold (a 200 us burst at 38 kHz on the 1 kOhm source, a script outside the benches on the netlists of commit 737037a, one run each) a 30 mV burst rang down, while bursts of 45 mV and more left OUT swinging from 0.04 to 0.97 V after the burst had ended, until the next reset. At typ and fast_hot a 100 mV burst rang down. Keep the input within the linear range (20 mV peak) at the slow corner, or reset the IP after an overload. No fix was tried (design failures, Open).
+- **Large-signal limit cycle after an overload.** At the slow corner the filter has a rail-to-rail limit cycle near 23.5 kHz besides its stable operating point. The hold through reset keeps the supply ramp from starting it, but an input overload does start it in normal mode: in exploratory runs at slow_cold (a 200 us burst at 38 kHz on the 1 kOhm source, a script outside the benches on the netlists of commit 737037a, one run each) a 30 mV burst rang down, while bursts of 45 mV and more left OUT swinging from 0.04 to 0.97 V with no decay up to 1 ms after the burst had ended, the end of the run. No run tried to stop it; a reset holds both integrators at VCM, from where the filter starts as at power-up. At typ and fast_hot a 100 mV burst rang down. Keep the input within the linear range (20 mV peak) at the slow corner, or reset the IP after an overload. No fix was tried (design failures, Open).
 - **Logic current.** The clock runs the calibration logic's 113 flip-flops in normal mode too, which takes about a third of the IP's estimated current. The logic has no clock gating.
 - **Calibration error.** The worst model calibration at fast_hot lies at +1.57%, within the specification's 3% and just beyond its stretch bound of 1.5%, because one code step there is about 2% of f0.
