@@ -51,8 +51,10 @@ kit-rules: layouts
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# the three corners run side by side, one ngspice thread each, with a run folder each
+# the three corners at 38.0 kHz and typ at both ends of the target range (26.1 and 44.4 kHz, whose
+# ring-down times differ most) run side by side, one ngspice thread each, with a run folder each
 CALIBRATION_CORNERS := typ slow_cold fast_hot
+CALIBRATION_TARGETS := 26.1 44.4
 
 calibrate: all
 	@mkdir -p build/calibrate
@@ -61,8 +63,13 @@ calibrate: all
 		echo "calib at $$corner"; \
 		signoff sim signoff/diptune.toml calib --corner $$corner --samples 0 -j 1 --out build/calibrate/$$corner \
 			> build/calibrate/$$corner.log 2>&1 & \
+	done; for target in $(CALIBRATION_TARGETS); do \
+		echo "calib at typ for $$target kHz"; \
+		signoff sim signoff/diptune.toml calib --corner typ --samples 0 -j 1 --at target_khz=$$target \
+			--out build/calibrate/typ_$$target > build/calibrate/typ_$$target.log 2>&1 & \
 	done; wait
-	$(PYTHON) scripts/record_calibration.py doc/calibration.md build/calibrate/run.txt $(CALIBRATION_CORNERS:%=build/calibrate/%.log)
+	$(PYTHON) scripts/record_calibration.py doc/calibration.md build/calibrate/run.txt \
+		$(CALIBRATION_CORNERS:%=build/calibrate/%.log) $(CALIBRATION_TARGETS:%=build/calibrate/typ_%.log)
 
 # each block's shortest bench at the corner crossings, outside CI; the corners run side by side,
 # one ngspice thread each, with a run folder each

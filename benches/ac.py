@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from diptune_meas import acfit, tuning
-from diptune_meas.bench import BenchError, Run, figure
+from diptune_meas.bench import BenchError, Run, cost_figures, figure
 
 TARGET = 38.0e3
 
@@ -34,3 +34,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, KeyError) as error:
         print(f"ac bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    cost_figures()

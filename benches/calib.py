@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Full calibration on transistors with the logic, then AC at the latched code."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -9,10 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from diptune_meas import rawfile, tuning
-from diptune_meas.bench import SWITCHING_STEP, BenchError, Run, falling_edges, figure, rising_edges, whole
+from diptune_meas.bench import SWITCHING_STEP, BenchError, Run, cost_figures, falling_edges, figure, rising_edges, whole
 
-TARGET = 38.0e3
-TARGET_COUNT = 211
+CLOCK = 1e6
 CAL_EN = 20e-6
 LIMIT = 5.6e-3
 CODE = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
@@ -21,10 +21,13 @@ SAVED = ["v(out)", "v(xdut.osc_en)", "v(cal_done)", "v(cal_fault)", "v(cal_range
 
 def main():
     run = Run()
+    # the target pin's count for 8 periods, 211 for the 38.0 kHz carrier
+    target = 1e3 * float(os.environ.get("SIGNOFF_TARGET_KHZ", "38.0"))
+    target_count = int(round(8 * CLOCK / target))
 
     # a 20 mV tone at 40 kHz stays on the source while the filter oscillates, as a remote or a lamp would
     interferer = f"bsrc src 0 v = 0.6 + 20m * sin(2 * pi * 40k * time) * (v(xdut.osc_en) > {run.vdd / 2})"
-    circuit = whole(run.vdd, TARGET_COUNT, CAL_EN, inp_tran=interferer, rsrc=tuning.source_resistance())
+    circuit = whole(run.vdd, target_count, CAL_EN, inp_tran=interferer, rsrc=tuning.source_resistance())
     control = [f"save {' '.join(SAVED)}", f"stop when v(cal_done) > {run.vdd / 2}", f"stop when v(cal_fault) > {run.vdd / 2}",
                f"tran 0.2u {LIMIT:.6g} 0 {SWITCHING_STEP}", f"write calib.raw {' '.join(SAVED)}"]
     run.simulate("calib", circuit, control)
@@ -41,14 +44,15 @@ def main():
         raise BenchError("the filter was never restored to normal mode")
     code = sum(int(plot[name][-1] > level) << bit for name, bit in zip(CODE, range(5, -1, -1)))
 
-    period = 1 / TARGET
+    period = 1 / target
     before = (time > done[0] - 2 * period) & (time <= done[0])
     ringing = out[before] - np.mean(out[before])
     f0 = tuning.f0_at(run, "ac_latched", code)
     figure("code", code)
     figure("cal_range", int(plot["v(cal_range)"][-1] > level))
     figure("f0_khz", f0 / 1e3)
-    figure("error_pct", 100 * (f0 - TARGET) / TARGET)
+    figure("target_count", target_count)
+    figure("error_pct", 100 * (f0 - target) / target)
     figure("latch_ms", (restored[-1] - CAL_EN) * 1e3)
     figure("done_ms", (done[0] - CAL_EN) * 1e3)
     figure("ring_at_done_mv", 1e3 * np.max(np.abs(ringing)))
@@ -62,3 +66,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, KeyError) as error:
         print(f"calib bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    cost_figures()

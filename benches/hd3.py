@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from diptune_meas import hd3, rawfile, tuning
-from diptune_meas.bench import BenchError, Run, core, figure
+from diptune_meas.bench import BenchError, Run, cost_figures, core, figure
 
 TARGET = 38.0e3
 SETTLE = 0.84e-3
@@ -32,3 +32,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, KeyError) as error:
         print(f"hd3 bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    cost_figures()

@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from diptune_meas import acfit, rawfile, tuning
-from diptune_meas.bench import (ROOT, SWITCHING_STEP, BenchError, Run, code_alters, code_bits, core, figure, rising_edges)
+from diptune_meas.bench import (ROOT, SWITCHING_STEP, BenchError, Run, code_alters, code_bits, core, cost_figures,
+                                 figure, rising_edges)
 
 FREQUENCY = 38e3
 OMEGA = 2 * math.pi * FREQUENCY
@@ -304,3 +305,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    cost_figures()

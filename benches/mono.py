@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from diptune_meas import acfit, tuning
-from diptune_meas.bench import BenchError, Run, figure
+from diptune_meas.bench import BenchError, Run, cost_figures, figure
 
 
 def main():
@@ -27,3 +27,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, KeyError) as error:
         print(f"mono bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    cost_figures()

@@ -11,9 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from diptune_meas import rawfile, tuning
-from diptune_meas.bench import SWITCHING_STEP, BenchError, Run, figure, whole, rising_edges
+from diptune_meas.bench import (RESET_RELEASE, SWITCHING_STEP, BenchError, Run, cost_figures, falling_edges, figure,
+                                 rising_edges, whole)
 
 CAL_EN = 20e-6
+CODE = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 TARGET_COUNT = 211
 LIMIT = 1.5e-3
 
@@ -25,12 +27,19 @@ def main():
 
     # stop as soon as b5 is decided, since b4 is set for the next trial either way
     circuit = whole(run.vdd, TARGET_COUNT, CAL_EN, rsrc=tuning.source_resistance(), powerup=powerup)
-    control = ["save v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en) v(xdut.xcore.mid)",
-               f"stop when v(code4) > {run.vdd / 2}",
-               f"tran 0.2u {LIMIT:.6g} 0 {SWITCHING_STEP}{' uic' if powerup else ''}", "write osc.raw v(out) v(xdut.comp_out) v(code4) v(xdut.osc_en) v(xdut.xcore.mid)"]
+    saved = " ".join(["v(out)", "v(xdut.comp_out)", "v(xdut.osc_en)", "v(xdut.xcore.mid)", "v(xdut.hold)", *CODE])
+    control = [f"save {saved}", f"stop when v(code4) > {run.vdd / 2}",
+               f"tran 0.2u {LIMIT:.6g} 0 {SWITCHING_STEP}{' uic' if powerup else ''}", f"write osc.raw {saved}"]
     run.simulate("osc", circuit, control)
     plot = rawfile.last(run.folder / "osc.raw", "Transient")
     time, out, comparator, code4, mid = (plot[name] for name in ("time", "v(out)", "v(xdut.comp_out)", "v(code4)", "v(xdut.xcore.mid)"))
+
+    # power-up hold and the reset code
+    released = falling_edges(time, plot["v(xdut.hold)"], run.vdd / 2, hold=0)
+    if not released:
+        raise BenchError("hold never fell")
+    before = time < CAL_EN
+    reset_code = sum(int(plot[name][before][-1] > run.vdd / 2) << bit for name, bit in zip(CODE, range(5, -1, -1)))
     decided = rising_edges(time, code4, run.vdd / 2)
     if not decided:
         raise BenchError(f"the first window did not end within {LIMIT * 1e3:g} ms")
@@ -50,6 +59,8 @@ def main():
     # the transient is never repeated, so a figure at all means it ran through on its first attempt
     figure("retries", 0)
     figure("out_dc_mv", 1e3 * (np.mean(swing) - np.mean(mid[inside])))
+    figure("hold_us", (released[0] - RESET_RELEASE) * 1e6)
+    figure("code_before_enable", reset_code)
 
 
 if __name__ == "__main__":
@@ -58,3 +69,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, KeyError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    cost_figures()

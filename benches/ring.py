@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from diptune_meas import rawfile
-from diptune_meas.bench import BenchError, Run, core, figure
+from diptune_meas.bench import BenchError, Run, cost_figures, core, figure
 
 START = 20e-6
 KICK = 4e-6
@@ -52,3 +52,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, KeyError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    cost_figures()

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import sys
 import subprocess
 from pathlib import Path
@@ -9,12 +10,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LEVELS = ["spice/ota.sp", "spice/biquad.sp", "spice/diptune_core.sp", "spice/diptune.sp"]
 COSIM = ROOT / "build" / "diptune_cal_cosim.so"
+RESET_RELEASE = 5e-6
 STDCELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 # ngspice restarts the kit's OSDI devices from the rejected Newton iterate after a step is
 # cut, so one failed step across a comparator edge ends the run with 'timestep too small';
-# a 20 ns limit keeps every such step converging on its first attempt
-SWITCHING_STEP = "20n"
+# a 50 ns limit keeps every such step converging on its first attempt
+SWITCHING_STEP = "50n"
+# once a deck holds an XSPICE device (the logic and its bridges), ngspice lowers trtol from 7
+# to 1 for the whole circuit, which added a quarter to the timepoints of the whole-circuit transients; the
+# analog default is set back, since the step limit already holds the comparator edges
+XSPICE_TRTOL = "set xtrtol=7"
 # when Newton, gmin and source stepping all fail, ngspice takes a 10 us transient from rest as
 # the operating point, which leaves the servos where they started, so that counts as a failure
 ERRORS = re.compile(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*transient op started.*|"
@@ -28,6 +34,13 @@ class BenchError(RuntimeError):
 def figure(name, value):
     """One figure in the form the sign-off tool reads."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cost_figures():
+    """CPU minutes of this process and of every simulator it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_minutes", (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60)
 
 
 class Run:
@@ -63,7 +76,7 @@ class Run:
 
     def _run(self, name, circuit, control):
         deck = self.folder / f"{name}.sp"
-        lines = [f"diptune {name}", *self.includes(), *circuit, ".control", *control, ".endc", ".end"]
+        lines = [f"diptune {name}", *self.includes(), *circuit, ".control", XSPICE_TRTOL, *control, ".endc", ".end"]
         deck.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{name}.log"
         for stale in self.folder.glob(f"{name}*.raw"):
@@ -138,7 +151,7 @@ def logic_models(vdd):
 
 
 def whole(vdd, target, cal_en_at, inp_tran="", rsrc=1000.0, powerup=False):
-    """diptune with its logic, a 1 MHz clock, reset released at 5 us and a rising cal_en.
+    """diptune with its logic, a 1 MHz clock, reset released at RESET_RELEASE and a rising cal_en.
 
     With powerup the supply and the source's DC rise from zero over the first 5 us, for a run
     from rest (tran with uic)."""
@@ -161,7 +174,7 @@ def whole(vdd, target, cal_en_at, inp_tran="", rsrc=1000.0, powerup=False):
         f"vclk clk_drive 0 pulse(0 {vdd} 0.5u {edge} {edge} {0.5e-6 - edge:.9g} 1u)",
         "rclk clk_drive clk 1k",
         "cclk clk 0 10f",
-        f"vrst rst_drive 0 pwl(0 0 5u 0 {5e-6 + edge:.9g} {vdd})",
+        f"vrst rst_drive 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + edge:.9g} {vdd})",
         "rrst rst_drive rst_n 1k",
         "crst rst_n 0 10f",
         f"ven en_drive 0 pwl(0 0 {cal_en_at:.9g} 0 {cal_en_at + edge:.9g} {vdd})",

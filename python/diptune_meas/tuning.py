@@ -1,5 +1,6 @@
 """The filter's f0 against the code, by AC, and the search for the code nearest a target."""
 
+import math
 import os
 
 from . import acfit, rawfile
@@ -32,9 +33,12 @@ def search(run, target, widen=6):
     extended one at a time towards the target until the target lies between two of them."""
     ends = sweep(run, "ac_ends", [0, 63])
     f0 = {code: acfit.fit(frequency, out)["f0"] for code, (frequency, out, _) in ends.items()}
+    # f0 lies about one code above the chord from code 0 to 63 near the middle at every corner,
+    # so the first bracket is the chord's guess and the code below it
     step = (f0[63] - f0[0]) / 63
-    guess = int(round((target - f0[0]) / step)) if step > 0 else 32
-    codes = sorted({min(63, max(0, code)) for code in (guess - 1, guess, guess + 1)})
+    below = math.floor((target - f0[0]) / step) - 1 if step > 0 else 32
+    below = min(62, max(0, below))
+    codes = [below, below + 1]
     near = sweep(run, "ac_near", codes, 400)
     fits = {code: acfit.fit(frequency, out) for code, (frequency, out, _) in near.items()}
     for extra in range(widen + 1):
