@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["typ", "slow_cold", "fast_hot"]
 SOURCES = ["model/diptune_model.sv", "rtl/diptune_cal.sv", "tests/logic/tb_logic.sv"]
+CELL_LIBRARY = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 TOP = "tb_logic"
 BUILD_SECONDS = 1200
 RUN_SECONDS = 600
@@ -24,11 +25,27 @@ class BenchError(RuntimeError):
     pass
 
 
+def cell_library():
+    """The kit's Verilog models, which hold the clock-gating cell."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    paths = [folder / name for name in CELL_LIBRARY]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return paths
+
+
 def build(folder, corner):
     """Verilates and compiles the bench with one corner's include directory, and returns the binary."""
     objects = folder / corner
-    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", TOP, "-Mdir", str(objects),
-               f"-I{ROOT / 'model' / corner}", *(str(ROOT / source) for source in SOURCES)]
+    library = [argument for path in cell_library() for argument in ("-v", str(path))]
+
+    # the kit's models carry specify blocks, which Verilator ignores
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-SPECIFYIGN", "--top-module", TOP,
+               "-Mdir", str(objects), f"-I{ROOT / 'model' / corner}", *(str(ROOT / source) for source in SOURCES),
+               *library]
     log = folder / f"build_{corner}.log"
     started = time.monotonic()
     with open(log, "w") as handle:

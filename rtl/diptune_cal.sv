@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module diptune_cal (
   input  logic       clk,
   input  logic       rst_n,
@@ -21,7 +23,6 @@ module diptune_cal (
   localparam logic [3:0]  COUNT_PERIODS   = 4'd8;
   localparam logic [7:0]  WATCHDOG_CYCLES = 8'd150;
   localparam logic [12:0] TIMEOUT_CYCLES  = 13'd5000;
-  localparam logic [8:0]  RINGDOWN_CYCLES = 9'd500;
   localparam logic [6:0]  HOLD_CYCLES     = 7'd100;
 
   typedef enum logic [2:0] {
@@ -35,38 +36,64 @@ module diptune_cal (
 
   state_t state;
 
-  // synchronisers
-  logic       cal_en_meta, cal_en_sync, cal_en_last;
-  logic       comp_meta, comp_sync, comp_last;
-  logic       start, comp_rise, comp_edge;
+  // cal_en synchroniser on the free clock
+  logic cal_en_meta, cal_en_sync, cal_en_last;
+  logic start;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cal_en_meta <= 1'b0;
       cal_en_sync <= 1'b0;
       cal_en_last <= 1'b0;
-      comp_meta   <= 1'b0;
-      comp_sync   <= 1'b0;
-      comp_last   <= 1'b0;
     end else begin
       cal_en_meta <= cal_en;
       cal_en_sync <= cal_en_meta;
       cal_en_last <= cal_en_sync;
-      comp_meta   <= comp_out;
-      comp_sync   <= comp_meta;
-      comp_last   <= comp_sync;
     end
   end
 
-  assign start     = cal_en_sync & ~cal_en_last;
+  assign start = cal_en_sync & ~cal_en_last;
+
+  // clock gate
+  // The enable is high through reset because a reset that is low from time zero (d_cosim) gives
+  // the flip-flops no reset edge, and they then reset only on clock edges. start_pending keeps the
+  // gate open on the cycle after hold falls, when IDLE takes a start asked for during hold.
+  logic start_pending;
+  logic clock_enable, gated_clk;
+
+  assign clock_enable = !rst_n || hold || start_pending || state != IDLE || start;
+
+  // every simulator of the project runs the kit's own Verilog model of the cell
+  sg13g2_lgcp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (clock_enable),
+    .GCLK (gated_clk)
+  );
+
+  // comparator synchroniser
+  // It runs on the gated clock. The gate is closed only in IDLE, where comp_en holds comp_out low,
+  // and the four kick cycles flush the synchroniser before STARTUP counts an edge.
+  logic comp_meta, comp_sync, comp_last;
+  logic comp_rise, comp_edge;
+
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      comp_meta <= 1'b0;
+      comp_sync <= 1'b0;
+      comp_last <= 1'b0;
+    end else begin
+      comp_meta <= comp_out;
+      comp_sync <= comp_meta;
+      comp_last <= comp_sync;
+    end
+  end
 
   // hold keeps the filter's integrators at VCM and its servos at mid through reset and for
   // HOLD_CYCLES after it, because at the slow corner the supply ramp can otherwise start a
   // large-signal limit cycle. A calibration asked for meanwhile starts when hold falls.
   logic [6:0] hold_timer;
-  logic       start_pending;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       hold          <= 1'b1;
       hold_timer    <= 7'd0;
@@ -99,11 +126,15 @@ module diptune_cal (
   logic [7:0]  watchdog;
   logic        retried;
   logic [12:0] elapsed;
-  logic [8:0]  ringdown;
+  logic [11:0] ringdown, ringdown_cycles;
 
   logic [5:0]  trial_bit;
   logic        slow;
   logic [9:0]  error_kept, error_rejected;
+
+  // the ring-down's time constant 2Q/w0 is proportional to the period, so the wait after the
+  // restore is 2.375 target counts (500 cycles at 38 kHz)
+  assign ringdown_cycles = {1'b0, target, 1'b0} + {4'd0, target[9:2]} + {5'd0, target[9:3]};
 
   assign trial_bit = 6'd1 << bit_index;
   assign slow      = count > target;
@@ -112,7 +143,7 @@ module diptune_cal (
   assign error_kept     = count_kept - target;
   assign error_rejected = target - count_rejected;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       state          <= IDLE;
       code           <= CODE_RESET;
@@ -135,7 +166,7 @@ module diptune_cal (
       watchdog       <= 8'd0;
       retried        <= 1'b0;
       elapsed        <= 13'd0;
-      ringdown       <= 9'd0;
+      ringdown       <= 12'd0;
     end else begin
 
       // oscillation watchdogs
@@ -214,7 +245,7 @@ module diptune_cal (
                 // seventh window at code 0
                 osc_en   <= 1'b0;
                 comp_en  <= 1'b0;
-                ringdown <= 9'd1;
+                ringdown <= 12'd1;
                 state    <= RINGDOWN;
                 if (count < target) begin
                   code      <= 6'd0;
@@ -245,7 +276,7 @@ module diptune_cal (
                   cal_range <= 1'b1;
                   osc_en    <= 1'b0;
                   comp_en   <= 1'b0;
-                  ringdown  <= 9'd1;
+                  ringdown  <= 12'd1;
                   state     <= RINGDOWN;
                 end else if (!slow && !any_kept) begin
                   code         <= 6'd0;
@@ -255,7 +286,7 @@ module diptune_cal (
                   // final bracket
                   osc_en   <= 1'b0;
                   comp_en  <= 1'b0;
-                  ringdown <= 9'd1;
+                  ringdown <= 12'd1;
                   state    <= RINGDOWN;
                   if (slow) begin
                     if (count - target <= error_rejected)
@@ -278,11 +309,11 @@ module diptune_cal (
         end
 
         RINGDOWN: begin
-          if (ringdown == RINGDOWN_CYCLES) begin
+          if (ringdown == ringdown_cycles) begin
             cal_done <= 1'b1;
             state    <= IDLE;
           end else begin
-            ringdown <= ringdown + 9'd1;
+            ringdown <= ringdown + 12'd1;
           end
         end
 

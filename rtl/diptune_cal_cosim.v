@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // vlnggen reorders separate ports, so every signal rides in one of two vectors.
 // d_cosim lists the bits of a vector most significant first:
 //   inputs  [clk rst_n cal_en comp_out target9 .. target0]

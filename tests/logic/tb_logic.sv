@@ -4,13 +4,18 @@ module tb_logic;
 
   localparam real CLOCK_NS    = 1000.0;
   localparam real LATCH_MS    = 5.0;
-  localparam real RINGDOWN_US = 500.0;
+  localparam real RINGDOWN_PER_COUNT = 2.375;
+  localparam int  LARGEST_TARGET = 460;
   localparam real KICK_US     = 4.0;
   localparam real WATCHDOG_US = 150.0;
   localparam real TIMEOUT_US  = 5000.0;
   localparam int  TARGET      = 211;
   localparam int  HOLD_CYCLES = 100;
+  localparam int  START_CYCLES = 3;
+  localparam int  ACTIVITY_CYCLES = 2000;
 
+  // rst_n is low from time zero with no edge, as d_cosim gives it to Verilator, so the flip-flops
+  // reset only on clock edges until the first release
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cal_en = 1'b0;
@@ -45,12 +50,14 @@ module tb_logic;
   always @(posedge clk) if (comparator_fault == STOP && $realtime >= stop_time) force comp_out = 1'b0;
 
   // event records
-  realtime enable_time, osc_time, latch_time, done_time, fault_time, last_edge, kick_rise, kick_width;
-  int      kicks, edges, mode_errors;
+  realtime enable_time, osc_time, latch_time, done_time, done_fall, fault_time, last_edge, kick_rise, kick_width;
+  int      kicks, edges, mode_errors, gated_edges;
 
   always @(posedge osc_en) if (osc_time == 0) osc_time = $realtime;
   always @(negedge osc_en) latch_time = $realtime;
   always @(posedge cal_done) done_time = $realtime;
+  always @(negedge cal_done) done_fall = $realtime;
+  always @(posedge dut.gated_clk) gated_edges++;
   always @(posedge cal_fault) fault_time = $realtime;
   always @(negedge kick) if (kick_width == 0) kick_width = $realtime - kick_rise;
   always @(negedge clk) if (rst_n && comp_en !== osc_en) mode_errors++;
@@ -64,7 +71,12 @@ module tb_logic;
   // never together with osc_en; the counts run until the next case line
   int cycle, hold_fall, start_cycle, hold_errors, overlaps;
 
-  always @(posedge clk) cycle = rst_n ? cycle + 1 : 0;
+  always @(posedge clk or negedge rst_n) cycle = rst_n ? cycle + 1 : 0;
+
+  always @(negedge rst_n) begin
+    hold_fall   = 0;
+    start_cycle = 0;
+  end
 
   always @(negedge clk) begin
     if (hold !== (!rst_n || cycle < HOLD_CYCLES)) hold_errors++;
@@ -90,6 +102,7 @@ module tb_logic;
     osc_time    = 0;
     latch_time  = 0;
     done_time   = 0;
+    done_fall   = 0;
     fault_time  = 0;
     last_edge   = 0;
     kick_width  = 0;
@@ -178,7 +191,9 @@ module tb_logic;
     bit  range_needed = model_count(63) > target + 1.0 || model_count(0) < target - 1.0;
     bit  range_allowed = model_count(63) > target - 1.0 || model_count(0) < target + 1.0;
     real latch_ms = (latch_time - enable_time) / 1.0e6;
+    real done_ms = (done_time - enable_time) / 1.0e6;
     real done_us = (done_time - latch_time) / 1.0e3;
+    real wait_us = RINGDOWN_PER_COUNT * target;
 
     misses = "";
     misses = add_miss(misses, cal_done === 1'b1, "cal_done");
@@ -188,12 +203,15 @@ module tb_logic;
     misses = add_miss(misses, !range_case || range_needed, "range target");
     misses = add_miss(misses, normal_mode(code), "normal mode");
     misses = add_miss(misses, latch_time > enable_time && latch_ms < LATCH_MS, "latch time");
-    misses = add_miss(misses, near(done_us, RINGDOWN_US, 0.001), "done delay");
+    misses = add_miss(misses, done_us > wait_us - 2.0 && done_us < wait_us + 0.001, "done delay");
+    misses = add_miss(misses, int'(target) > LARGEST_TARGET || (done_time > enable_time && done_ms < LATCH_MS),
+                      "done time");
     misses = add_miss(misses, kicks == expected_kicks && near(kick_width / 1.0e3, KICK_US, 0.001), "kick");
     misses = add_miss(misses, mode_errors == 0, "comp_en");
     misses = add_miss(misses, hold_errors == 0 && overlaps == 0, "hold");
-    detail = $sformatf("target %0d, code %0d (%.1f counts), nearest %0d (%.1f counts), range %b, latch %.3f ms, kicks %0d",
-                       target, code, model_count(int'(code)), nearest, model_count(nearest), cal_range, latch_ms, kicks);
+    detail = $sformatf("target %0d, code %0d (%.1f counts), nearest %0d (%.1f counts), range %b, latch %.3f ms, done %.3f ms, kicks %0d",
+                       target, code, model_count(int'(code)), nearest, model_count(nearest), cal_range, latch_ms, done_ms,
+                       kicks);
   endtask
 
   // a fault restores code 32 without cal_done, at a time counted from the given event, which is
@@ -371,15 +389,120 @@ module tb_logic;
                                             delay, hold_fall, start_cycle)});
   endtask
 
+  // the first release after time zero: hold must last HOLD_CYCLES, the case that d_cosim's reset
+  // without an edge breaks when the gate is closed through reset
+  task automatic power_up_case(input string name);
+    string misses, detail;
+    bit    held;
+    held = normal_mode(6'd32) && cal_done === 1'b0 && cal_range === 1'b0 && cal_fault === 1'b0 && hold === 1'b1;
+    rst_n = 1'b1;
+    repeat (HOLD_CYCLES + 2) @(negedge clk);
+    misses = "";
+    misses = add_miss(misses, held, "state in reset");
+    misses = add_miss(misses, hold_fall == HOLD_CYCLES && hold_errors == 0, "hold");
+    misses = add_miss(misses, normal_mode(6'd32) && cal_done === 1'b0 && cal_fault === 1'b0, "idle after hold");
+    report(name, misses, $sformatf("code %0d, hold fell at cycle %0d, %0d hold errors, %0d gated clock edges",
+                                   code, hold_fall, hold_errors, gated_edges));
+  endtask
+
+  // cal_en after the gate has been closed for a long time: no gated edge meanwhile, and the start
+  // comes as many cycles after cal_en as with a free clock
+  task automatic idle_case(input string name, input int idle_cycles);
+    string misses, detail;
+    int    idle_edges;
+    real   start_us;
+    set_model(1.0, 125.0);
+    target = 10'(TARGET);
+    calibrate();
+    gated_edges = 0;
+    repeat (idle_cycles) @(negedge clk);
+    idle_edges = gated_edges;
+
+    calibrate();
+    start_us = (osc_time - enable_time) / 1.0e3;
+    check_calibration(1, 1'b0, misses, detail);
+    misses = add_miss(misses, idle_edges == 0, "gate closed");
+    misses = add_miss(misses, near(start_us, START_CYCLES - 0.5, 0.001), "start cycle");
+    report(name, misses, {detail, $sformatf(", %0d gated edges in %0d idle cycles, start %.1f us after cal_en",
+                                            idle_edges, idle_cycles, start_us)});
+  endtask
+
+  // a reset pulse between two clock edges while the gate is closed must clear every output at once,
+  // and hold must then run its whole time on the reopened gate
+  task automatic closed_reset_case(input string name);
+    string misses, detail;
+    bit    done_before, cleared, held;
+    set_model(1.0, 625.0);
+    target = 10'(TARGET);
+    calibrate();
+    repeat (300) @(negedge clk);
+    done_before = cal_done === 1'b1 && !dut.clock_enable;
+
+    #200 rst_n = 1'b0;
+    #1;
+    cleared = normal_mode(6'd32) && cal_done === 1'b0 && cal_range === 1'b0 && cal_fault === 1'b0 && hold === 1'b1;
+    #99 rst_n = 1'b1;
+    repeat (HOLD_CYCLES + 2) @(negedge clk);
+    held = hold_fall == HOLD_CYCLES && hold_errors == 0;
+    repeat (20) @(negedge clk);
+
+    calibrate();
+    check_calibration(1, 1'b0, misses, detail);
+    misses = add_miss(misses, done_before, "gate closed before reset");
+    misses = add_miss(misses, cleared, "state in reset");
+    misses = add_miss(misses, held, "hold after reset");
+    report(name, misses, {detail, $sformatf(", hold fell at cycle %0d", hold_fall)});
+  endtask
+
+  // a second calibration straight after the first, with the filter moved between them
+  task automatic second_case(input string name);
+    string misses, detail, first_misses;
+    int    first_code;
+    set_model(1.0, 375.0);
+    target = 10'(TARGET);
+    calibrate();
+    check_calibration(1, 1'b0, first_misses, detail);
+    first_code = int'(code);
+
+    set_model(0.95, 125.0);
+    calibrate();
+    check_calibration(1, 1'b0, misses, detail);
+    misses = add_miss(misses, first_misses == "", {"first: ", first_misses});
+    misses = add_miss(misses, done_fall > enable_time && done_fall == osc_time, "cal_done cleared at the start");
+    misses = add_miss(misses, int'(code) != first_code, "code moved");
+    report(name, misses, {detail, $sformatf(", first code %0d", first_code)});
+  endtask
+
+  // normal mode after a calibration at the nominal target, dumped for the flow's power report
+  task automatic activity_dump(input string file);
+    realtime from;
+    set_model(1.0, 0.0);
+    target = 10'(TARGET);
+    calibrate();
+    repeat (20) @(negedge clk);
+    if (cal_done !== 1'b1) $fatal(1, "no calibration ended before the activity dump");
+    $dumpfile(file);
+    $dumpvars(0, dut);
+    from = $realtime;
+    repeat (ACTIVITY_CYCLES) @(negedge clk);
+    $dumpflush;
+    $display("activity from %.0f ns to %.0f ns", from, $realtime);
+  endtask
+
   initial begin
     int first_step;
+    string activity_file;
 
     #2300;
-    rst_n = 1'b1;
+    power_up_case("power_up");
+    repeat (20) @(negedge clk);
+
+    if ($value$plusargs("activity=%s", activity_file)) begin
+      activity_dump(activity_file);
+      $finish(0);
+    end
 
     // the cases below start with hold low, so their latch times include no wait for it
-    while (hold !== 1'b0 && cycle < 2 * HOLD_CYCLES) @(negedge clk);
-    repeat (20) @(negedge clk);
 
     normal_case("nominal", TARGET, 1.0, 0.0);
     normal_case("phase_250", TARGET, 1.0, 250.0);
@@ -403,6 +526,13 @@ module tb_logic;
     reset_case("reset_mid");
     held_case("held_10", 10, 375.0);
     held_case("held_97", 97, 875.0);
+    held_case("held_99", 99, 500.0);
+    idle_case("idle_long", 3000);
+    closed_reset_case("reset_closed");
+    second_case("second");
+    normal_case("ringdown_180", 180, 1.0, 250.0);
+    normal_case("ringdown_307", 307, 1.0, 750.0);
+    normal_case("target_460", LARGEST_TARGET, 1.0, 0.0);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
