@@ -1,5 +1,5 @@
 .PHONY: flow
 
-# the same run as the flow bench, outside sign-off
-flow:
-	bash flow/run.sh build/flow
+# the flow bench outside sign-off, with its run folder in build/flow
+flow: all
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) benches/flow.py

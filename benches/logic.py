@@ -37,15 +37,15 @@ def cell_library():
     return paths
 
 
-def build(folder, corner):
+def build(folder, corner, trace=False):
     """Verilates and compiles the bench with one corner's include directory, and returns the binary."""
     objects = folder / corner
     library = [argument for path in cell_library() for argument in ("-v", str(path))]
 
     # the kit's models carry specify blocks, which Verilator ignores
-    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-SPECIFYIGN", "--top-module", TOP,
-               "-Mdir", str(objects), f"-I{ROOT / 'model' / corner}", *(str(ROOT / source) for source in SOURCES),
-               *library]
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-SPECIFYIGN", *(["--trace"] if trace else []),
+               "--top-module", TOP, "-Mdir", str(objects), f"-I{ROOT / 'model' / corner}",
+               *(str(ROOT / source) for source in SOURCES), *library]
     log = folder / f"build_{corner}.log"
     started = time.monotonic()
     with open(log, "w") as handle:

@@ -6,9 +6,15 @@ set ::clock_tree_built 1
 read_sdc $::env(DIPTUNE_SDC)
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
-# every net but the clock toggles 0.1 times per clock cycle, above the flops' mean in a search (about 0.06)
-# and far above normal mode, where only the clock runs
-set_power_activity -global -activity 0.1 -duty 0.5
-set_power_activity -input -activity 0.1 -duty 0.5
+# The activity is that of normal mode after a calibration, dumped from the RTL by the logic bench's
+# testbench at typ. Only the ports and the clock gate's pins carry the RTL's names in the routed
+# netlist, so those are annotated and OpenSTA propagates the rest through the netlist.
+read_vcd -scope tb_logic/dut $::env(ACTIVITY_VCD)
 
-report_power > $::env(REPORTS_DIR)/6_power_typ.rpt
+# annotation
+report_activity_annotation -report_annotated
+foreach port [get_ports *] {
+  puts "port [get_full_name $port]"
+}
+
+report_power > $::env(POWER_REPORT)

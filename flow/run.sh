@@ -12,11 +12,3 @@ export PDK=ihp-sg13g2
 rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results
 
 make -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" finish
-
-# power at the typical corner
-export RESULTS_DIR=$work/results/ihp-sg13g2/diptune_cal/base
-export REPORTS_DIR=$work/reports/ihp-sg13g2/diptune_cal/base
-export TYP_LIB_FILE=$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-export DIPTUNE_SDC=$flow/constraint.sdc
-sta -no_init -no_splash -exit "$flow/power.tcl"
-test -s "$REPORTS_DIR/6_power_typ.rpt"
