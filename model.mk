@@ -8,8 +8,8 @@ model-sweep: $(MODEL_CORNERS:%=build/model/%/sweep.log)
 # the corner's parameters come in through the include path, so every corner has its own build
 build/model/%/sweep.log: $(MODEL_SOURCES) model/%/diptune_corner.svh
 	@mkdir -p build/model/$*
-	verilator --binary --timing -j 2 --top-module tb_model_sweep -Mdir build/model/$*/obj_dir \
-		-Imodel/$* $(MODEL_SOURCES) > build/model/$*/build.log 2>&1
+	verilator --binary --timing -j 2 -Wno-SPECIFYIGN --top-module tb_model_sweep -Mdir build/model/$*/obj_dir \
+		-Imodel/$* $(MODEL_SOURCES) $(addprefix -v ,$(CELL_LIBRARY)) > build/model/$*/build.log 2>&1
 	build/model/$*/obj_dir/Vtb_model_sweep +verilator+quiet > $@.part
 	grep -q '^sweep done$$' $@.part
 	mv $@.part $@

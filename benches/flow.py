@@ -126,8 +126,8 @@ def slacks(text, source):
 
 # routed netlist
 
-STATEMENT = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*)\)\s*$", re.S)
-CONNECTION = re.compile(r"\.(\w+)\(\s*(\\\S+|[\w\[\]]+)?\s*\)")
+STATEMENT = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)\s*$", re.S)
+CONNECTION = re.compile(r"\.(\w+)\(\s*(\\\S+|[\w$\[\]]+)?\s*\)")
 
 
 def instances(netlist):

@@ -255,8 +255,11 @@ SWEEP_FIGURES = ["model_f0_code0_hz", "model_f0_code32_hz", "model_f0_code63_hz"
 def model_sweep(run, corner_folder):
     build = run.folder / "sweep_obj"
     shutil.rmtree(build, ignore_errors=True)
-    command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "tb_model_sweep", "-Mdir", str(build),
-               f"-I{corner_folder}", *(str(ROOT / source) for source in MODEL_SOURCES)]
+    # the logic's clock gate is the kit's cell, whose Verilog model carries specify blocks that Verilator ignores
+    cells = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    library = [argument for name in ("sg13g2_udp.v", "sg13g2_stdcell.v") for argument in ("-v", str(cells / name))]
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-SPECIFYIGN", "--top-module", "tb_model_sweep",
+               "-Mdir", str(build), f"-I{corner_folder}", *(str(ROOT / source) for source in MODEL_SOURCES), *library]
     with open(run.folder / "sweep_build.log", "w") as handle:
         built = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
     if built.returncode != 0:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reset test of the calibration logic alone in Icarus: output bits unknown or wrong after reset."""
+"""Reset test of the calibration logic alone in Icarus: output and register bits unknown or wrong after reset."""
 
 import os
 import re
@@ -9,12 +9,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "diptune_cal.sv", ROOT / "tests" / "logic" / "tb_reset.sv"]
+CELL_LIBRARY = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 CLOSING = "reset test finished"
 TOTALS = ("unknown_bits", "wrong_bits", "checked_bits")
 TIMEOUT = 120
 
 WIDTHS = {"code": 6, "osc_en": 1, "kick": 1, "comp_en": 1, "cal_done": 1, "cal_range": 1, "cal_fault": 1, "hold": 1}
 SAMPLE = re.compile(r"sample (\w+) " + " ".join(rf"{name}=([01xz]{{{width}}})" for name, width in WIDTHS.items()))
+REGISTERS = re.compile(r"registers (\w+) ([01xz]+)")
 MISMATCH = re.compile(r"mismatch (\w+) (\w+) = ([01xz]+), expected ([01]+)")
 TOTAL = re.compile(r"(\w+_bits) = (\d+)")
 
@@ -40,10 +42,11 @@ def parse(text):
     checked = unknown_sampled = unknown_listed = wrong_listed = 0
     for number, line in enumerate(lines[:-1], 1):
         sample = SAMPLE.fullmatch(line)
+        registers = REGISTERS.fullmatch(line)
         mismatch = MISMATCH.fullmatch(line)
         total = TOTAL.fullmatch(line)
 
-        if (sample or mismatch) and totals:
+        if (sample or registers or mismatch) and totals:
             raise BenchError(f"line {number} follows the totals: {line!r}")
 
         if sample:
@@ -53,6 +56,14 @@ def parse(text):
             samples[point] = dict(zip(WIDTHS, values))
             checked += sum(len(value) for value in values)
             unknown_sampled += sum(unknown(value) for value in values)
+
+        elif registers:
+            point, value = registers.groups()
+            if point not in samples or "registers" in samples[point]:
+                raise BenchError(f"line {number} gives registers without their sample or twice: {line!r}")
+            samples[point]["registers"] = value
+            checked += len(value)
+            unknown_sampled += unknown(value)
 
         elif mismatch:
             point, name, value, expected = mismatch.groups()
@@ -101,11 +112,27 @@ def run(command, log, folder):
     return text
 
 
+def cell_library():
+    """The kit's Verilog models, which hold the clock-gating cell."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    paths = [folder / name for name in CELL_LIBRARY]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return paths
+
+
 def simulate(folder, sources=SOURCES):
     """Compiles and runs the bench in the folder and returns the simulator's output."""
     program = folder / "tb_reset.vvp"
     program.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-Wall", "-o", str(program), *map(str, sources)], folder / "compile.log", folder)
+
+    # Icarus prints a 'sorry' for each ifnone path of the kit's models, into the compile log
+    library = [argument for path in cell_library() for argument in ("-l", str(path))]
+    run(["iverilog", "-g2012", "-Wall", "-o", str(program), *map(str, sources), *library], folder / "compile.log",
+        folder)
     if not program.is_file():
         raise BenchError(f"iverilog wrote no {program}")
     return run(["vvp", "-n", program.name], folder / "tb_reset.log", folder)

@@ -41,6 +41,10 @@ Found 8 unannotated drivers.
 Found 0 partially unannotated drivers.
 loaded_unannotated = 0
 setup_warnings = 0
+registers = 113
+clocked_registers = 113
+gate_max_slack_ns = 597.582092
+gate_min_slack_ns = 0.748444
 setup_slack_ns = 9.650477135011672
 hold_slack_ns = 0.24217800672550924
 """
@@ -137,6 +141,9 @@ def test_slacks_are_read():
     TIMING.replace("0.24217800672550924", "0.24.2"),
     TIMING.replace("loaded_unannotated = 0", "loaded_unannotated = 3"),
     TIMING.replace("setup_warnings = 0", "setup_warnings = 2"),
+    TIMING.replace("clocked_registers = 113", "clocked_registers = 3"),
+    TIMING.replace("gate_min_slack_ns = 0.748444", "gate_min_slack_ns = none"),
+    TIMING.replace("gate_max_slack_ns = 597.582092\n", ""),
     "Error: cannot read file 6_final.spef.\n",
 ])
 def test_garbled_timing_fails(text):
@@ -149,6 +156,152 @@ def test_liberty_voltage(tmp_path):
     assert flow.nominal_voltage(liberty) == 1.2
     with pytest.raises(flow.FlowError):
         flow.nominal_voltage(write(tmp_path, "bad.lib", "library (typ) {\n}\n"))
+
+
+# clock gate in the routed netlist
+
+NETLIST = """\
+module diptune_cal (clk, rst_n);
+ input clk;
+ input rst_n;
+ wire gated_clk;
+ sg13g2_buf_4 clkbuf_0_clk (.X(clknet_0_clk),
+    .A(clk));
+ sg13g2_lgcp_1 clock_gate (.GATE(clock_enable),
+    .CLK(clknet_0_clk),
+    .GCLK(gated_clk));
+ sg13g2_buf_4 clkbuf_0_gated_clk (.X(clknet_0_gated_clk),
+    .A(gated_clk));
+ sg13g2_inv_1 clkload0 (.A(clknet_0_gated_clk));
+ sg13g2_dfrbpq_1 \\state[0]$_DFF_PN0_  (.RESET_B(rst_n),
+    .D(_0001_),
+    .Q(\\state[0] ),
+    .CLK(clknet_0_gated_clk));
+ sg13g2_dfrbpq_1 \\state[1]$_DFF_PN0_  (.RESET_B(rst_n),
+    .D(_0002_),
+    .Q(\\state[1] ),
+    .CLK(clknet_0_gated_clk));
+ sg13g2_dfrbpq_1 cal_en_meta$_DFF_PN0_ (.RESET_B(rst_n),
+    .D(cal_en),
+    .Q(cal_en_meta),
+    .CLK(clknet_0_clk));
+endmodule
+"""
+
+
+def test_gated_flops_are_counted(tmp_path):
+    cells = flow.instances(write(tmp_path, "6_final.v", NETLIST))
+    assert flow.gated_registers(cells) == ("gated_clk", 2, 3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("sg13g2_lgcp_1 clock_gate", "sg13g2_dlhq_1 clock_gate"),
+    ("endmodule", " sg13g2_lgcp_1 second_gate (.GATE(a), .CLK(clk), .GCLK(b));\nendmodule"),
+    ("sg13g2_inv_1 clkload0 (.A(clknet_0_gated_clk));", "sg13g2_nand2_1 _0900_ (.A(clknet_0_gated_clk), .B(rst_n), .Y(x));"),
+    (".CLK(clknet_0_gated_clk))", ".CLK(clknet_0_clk))"),
+])
+def test_wrong_clock_gate_fails(tmp_path, old, new):
+    assert old in NETLIST
+    cells = flow.instances(write(tmp_path, "6_final.v", NETLIST.replace(old, new)))
+    with pytest.raises(flow.FlowError):
+        flow.gated_registers(cells)
+
+
+def test_clock_tree_sinks(tmp_path):
+    log = write(tmp_path, "4_1_cts.log", '[INFO CTS-0010]  Clock net "gated_clk" has 110 sinks.\n')
+    assert flow.clock_tree_sinks(log, "gated_clk") == 110
+    with pytest.raises(flow.FlowError):
+        flow.clock_tree_sinks(log, "clk")
+    with pytest.raises(flow.FlowError):
+        flow.clock_tree_sinks(tmp_path / "missing.log", "gated_clk")
+
+
+# activity
+
+ACTIVITY = """\
+power_up      pass  code 32, hold fell at cycle 100, 0 hold errors, 102 gated clock edges
+activity from 2501000 ns to 4501000 ns
+- tests/logic/tb_logic.sv:502: Verilog $finish
+"""
+
+ANNOTATION = """\
+Annotated 5 pin activities.
+vcd             5
+unannotated  4387
+Annotated pins:
+  vcd clk
+  vcd code[0]
+  vcd rst_n
+  vcd clock_gate/GATE
+  vcd clock_gate/GCLK
+port clk
+port code[0]
+port rst_n
+"""
+
+
+def test_activity_window_is_read():
+    assert flow.activity_window(ACTIVITY) == (2501000.0, 4501000.0)
+
+
+@pytest.mark.parametrize("text", [
+    ACTIVITY.replace("power_up      pass", "power_up      FAIL"),
+    ACTIVITY.replace("4501000 ns", "3501000 ns"),
+    ACTIVITY.replace("activity from 2501000 ns to 4501000 ns\n", ""),
+    ACTIVITY + "activity from 2501000 ns to 4501000 ns\n",
+])
+def test_bad_activity_window_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.activity_window(text)
+
+
+def test_annotation_is_checked():
+    assert flow.annotation(ANNOTATION, "power.log") == 5
+
+
+@pytest.mark.parametrize("text", [
+    ANNOTATION.replace("  vcd rst_n\n", ""),
+    ANNOTATION.replace("  vcd clock_gate/GCLK\n", ""),
+    ANNOTATION.replace("Annotated pins:\n", ""),
+    ANNOTATION.replace("port ", "pin "),
+])
+def test_missing_annotation_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.annotation(text, "power.log")
+
+
+# analog core
+
+def test_idd_deck_gets_supply_and_missing_cells(tmp_path):
+    deck = write(tmp_path, "idd.sp", "title\n.include ../build/xschem/ota_core.spice\n.tran 1u 10u\n.end\n")
+    text = flow.idd_deck(deck, 1.2, ["ota_core", "hold_switch"])
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    assert lines[1] == ".param vdd=1.2"
+    assert lines[2].endswith("/build/xschem/hold_switch.spice")
+    assert sum("ota_core" in line for line in lines) == 1
+    assert lines[3:] == [".include ../build/xschem/ota_core.spice", ".tran 1u 10u", ".end"]
+
+
+def test_idd_deck_needs_title(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.idd_deck(write(tmp_path, "idd.sp", ".include x.spice\n"), 1.2, [])
+
+
+def test_spice_value():
+    assert flow.spice_value("isupply = -1.7e-05\nidd_ua              =  1.72883e+01\n", "idd_ua", "idd.log") == 17.2883
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "idd_ua = nan\n",
+    "idd_ua = -3\n",
+    "idd_ua = 17\nidd_ua = 17\n",
+    "Error: unknown subckt: xhold\nidd_ua = 17\n",
+])
+def test_bad_spice_value_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.spice_value(text, "idd_ua", "idd.log")
 
 
 # the bench itself

@@ -52,6 +52,9 @@ def test_log_parses(log):
     ("checked_bits = ", "checked_bits = 1"),
     ("wrong_bits = 0", "wrong_bits = 0\nwrong_bits = 0"),
     ("\nsample ", "\nVCD info: dumpfile opened\nsample "),
+    ("registers released ", "registers released  "),
+    ("registers released ", "registers released_again "),
+    ("registers released 000", "registers released 0x0"),
 ])
 def test_garbled_log_fails(log, tmp_path, old, new):
     garbled = tmp_path / "tb_reset.log"
@@ -103,3 +106,11 @@ def test_runner_needs_run_folder():
     assert done.returncode != 0
     assert done.stdout == ""
     assert "SIGNOFF_DIR" in done.stderr
+
+
+@needs_icarus
+def test_register_reset_value_differs(tmp_path):
+    sources = bench_copy(tmp_path, "1'b0, 1'b0, 6'd0, 3'd5, 1'b0,", "1'b0, 1'b0, 6'd0, 3'd4, 1'b0,")
+    text = reset.simulate(tmp_path, sources)
+    assert "mismatch released registers = " in text
+    assert reset.parse(text)["wrong_bits"] > 0

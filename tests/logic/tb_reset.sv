@@ -19,6 +19,25 @@ module tb_reset;
 
   diptune_cal dut (.*);
 
+  // every register inside, gated or not, and the clock gate's enable, with their values in reset
+  localparam int REGISTER_BITS = 101;
+
+  wire [REGISTER_BITS-1:0] registers = {
+    dut.cal_en_meta, dut.cal_en_sync, dut.cal_en_last, dut.clock_enable,
+    dut.comp_meta, dut.comp_sync, dut.comp_last, dut.hold_timer, dut.start_pending,
+    dut.state, dut.kick_timer, dut.periods, dut.count, dut.count_kept, dut.count_rejected,
+    dut.any_kept, dut.any_rejected, dut.kept, dut.bit_index, dut.final_window,
+    dut.watchdog, dut.retried, dut.elapsed, dut.ringdown
+  };
+
+  wire [REGISTER_BITS-1:0] registers_reset = {
+    3'b000, 1'b1,
+    3'b000, 7'd0, 1'b0,
+    3'd0, 3'd0, 4'd0, 10'd0, 10'd0, 10'd0,
+    1'b0, 1'b0, 6'd0, 3'd5, 1'b0,
+    8'd0, 1'b0, 13'd0, 12'd0
+  };
+
   initial forever begin
     wait (clock_on);
     #500 clk = 1'b1;
@@ -48,6 +67,27 @@ module tb_reset;
     end
     if (differs)
       $display("mismatch %s %s = %s, expected %s", point, name, got, wanted);
+  endtask
+
+  task automatic sample_registers(input string point);
+    string got = "";
+    string wanted = "";
+    bit    differs = 1'b0;
+    for (int i = REGISTER_BITS - 1; i >= 0; i--) begin
+      got    = {got, $sformatf("%b", registers[i])};
+      wanted = {wanted, $sformatf("%b", registers_reset[i])};
+      checked_bits++;
+      if ($isunknown(registers[i])) begin
+        unknown_bits++;
+        differs = 1'b1;
+      end else if (registers[i] !== registers_reset[i]) begin
+        wrong_bits++;
+        differs = 1'b1;
+      end
+    end
+    $display("registers %s %s", point, got);
+    if (differs)
+      $display("mismatch %s registers = %s, expected %s", point, got, wanted);
   endtask
 
   // hold is the one output that is not at its reset value once the hold time has passed
@@ -83,16 +123,19 @@ module tb_reset;
     // rst_n falls from x after time zero, so the always_ff blocks see the edge
     rst_n = 1'b0;
     #1 sample("held_stopped_1ns");
+    sample_registers("held_stopped_1ns");
     comp_out = 1'b1;
     #300 comp_out = 1'b0;
     #300 comp_out = 1'bx;
     #400 sample("held_stopped_1us");
+    sample_registers("held_stopped_1us");
 
     // clock running under reset, inputs still unknown
     clock_on = 1'b1;
     for (int edges = 1; edges <= 8; edges++) begin
       @(negedge clk);
       sample($sformatf("held_edge_%0d", edges));
+      sample_registers($sformatf("held_edge_%0d", edges));
     end
 
     // inputs defined before the release
@@ -101,10 +144,12 @@ module tb_reset;
     target   = 10'(TARGET);
     repeat (2) @(negedge clk);
     sample("held_inputs_defined");
+    sample_registers("held_inputs_defined");
 
     // release between clock edges
     #250 rst_n = 1'b1;
     #1 sample("released");
+    sample_registers("released");
     after_release("run", 16);
 
     // reset in the middle of a calibration, clock running
@@ -114,13 +159,16 @@ module tb_reset;
       $fatal(1, "the calibration did not start, so the second reset would find the reset values already");
     #300 rst_n = 1'b0;
     #1 sample("again_held_1ns");
+    sample_registers("again_held_1ns");
     cal_en = 1'b0;
     for (int edges = 1; edges <= 3; edges++) begin
       @(negedge clk);
       sample($sformatf("again_held_edge_%0d", edges));
+      sample_registers($sformatf("again_held_edge_%0d", edges));
     end
     #250 rst_n = 1'b1;
     #1 sample("again_released");
+    sample_registers("again_released");
     after_release("again_run", 8);
 
     // totals
