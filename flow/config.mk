@@ -5,6 +5,9 @@ FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/diptune_cal.sv
+
+# the platform lists sg13g2_lgcp_1 as dont_use, which keeps synthesis and repair from choosing it;
+# the RTL instantiates it as the clock gate, and the instance survives to the routed netlist
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export DIPTUNE_SDC = $(SDC_FILE)
 

@@ -55,9 +55,9 @@ module diptune_cal (
   assign start = cal_en_sync & ~cal_en_last;
 
   // clock gate
-  // The enable is high through reset because a reset that is low from time zero (d_cosim) gives
-  // the flip-flops no reset edge, and they then reset only on clock edges. start_pending keeps the
-  // gate open on the cycle after hold falls, when IDLE takes a start asked for during hold.
+  // the enable is high through reset, because a reset that is low from time zero (d_cosim) gives
+  // the flip-flops no reset edge and they then reset only on clock edges. start_pending keeps the
+  // gate open on the cycle after hold falls, when IDLE takes a start asked for during hold
   logic start_pending;
   logic clock_enable, gated_clk;
 
@@ -71,8 +71,8 @@ module diptune_cal (
   );
 
   // comparator synchroniser
-  // It runs on the gated clock. The gate is closed only in IDLE, where comp_en holds comp_out low,
-  // and the four kick cycles flush the synchroniser before STARTUP counts an edge.
+  // it stays on the gated clock. The gate is closed only in IDLE, where comp_en holds comp_out low,
+  // and the four kick cycles flush the synchroniser before STARTUP counts an edge
   logic comp_meta, comp_sync, comp_last;
   logic comp_rise, comp_edge;
 

@@ -389,8 +389,8 @@ module tb_logic;
                                             delay, hold_fall, start_cycle)});
   endtask
 
-  // the first release after time zero: hold must last HOLD_CYCLES, the case that d_cosim's reset
-  // without an edge breaks when the gate is closed through reset
+  // the first release after time zero, where hold must last HOLD_CYCLES. Verilator sees no reset
+  // edge there, as under d_cosim, so a gate closed through reset would end hold at once
   task automatic power_up_case(input string name);
     string misses, detail;
     bit    held;
