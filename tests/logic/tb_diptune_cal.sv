@@ -6,6 +6,7 @@ module tb_diptune_cal;
   localparam real F_TARGET    = 38.0;
   localparam int  TARGET      = 211;
   localparam int  HOLD_CYCLES = 100;
+  localparam real RINGDOWN_PER_COUNT = 2.375;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -136,14 +137,17 @@ module tb_diptune_cal;
 
   task automatic check_normal(input string name, input real k, input bit extra_ok, input string extra);
     int      nearest;
-    real     latch_ms, done_us;
+    real     latch_ms, done_us, wait_us;
     bit      ok;
     nearest  = nearest_code(k);
     latch_ms = (restore_time - start_time) / 1.0e6;
     done_us  = (done_time - restore_time) / 1.0e3;
+
+    // the wait after the restore is 2.375 target counts, each term of which the logic rounds down
+    wait_us  = RINGDOWN_PER_COUNT * target;
     ok = cal_done === 1'b1 && cal_fault === 1'b0 && cal_range === 1'b0 &&
          normal_mode(code) && int'(code) >= nearest - 1 && int'(code) <= nearest + 1 &&
-         restore_time > start_time && latch_ms < 5.0 && done_us == 500.0 &&
+         restore_time > start_time && latch_ms < 5.0 && done_us > wait_us - 2.0 && done_us <= wait_us &&
          kick_width == 4000.0 && mode_errors == 0 && extra_ok;
     report(name, ok, $sformatf("code %0d, nearest %0d, latch %.2f ms, done %.0f us after restore, kick %.0f us%s",
                                code, nearest, latch_ms, done_us, kick_width / 1.0e3, extra));
