@@ -108,6 +108,14 @@ The fix keeps the filter out of the large-signal state rather than changing its 
 
 **Calibration right after power-up at the slow, cold, high-supply crossing.** With the hold in place, the osc_powerup bench was run again at the two crossings with ss transistors where the limit cycle had appeared (`signoff sim tests/cases/crossings.toml osc_powerup --corner CORNER`, commit 9062665, one run each). At ss, 1.08 V, 0 C with bcs passives it gave -0.41%. At ss, 1.32 V, 0 C with wcs passives the calibration that started when hold fell got one comparator edge and then none, and the watchdog ended it with cal_fault at 408 us. It was first put down to OUT drifting towards mid while the servos settle. The bench's deck run again with the comparator's nodes saved (ngspice outside the bench, commit c298e2b) showed the cause in the comparator instead: its reference low-pass, two sections of 8 MOhm rhigh and 5 pF, starts from 0 V at power-up, and when hold fell at 105 us the reference stood at 0.09 V against 0.29 V at the follower; it was still at 0.32 V, below the follower's level, at 1.2 ms. The comparator alone from rest at that corner (a deck outside the benches, not kept) put the reference at 0.18 V after 200 us and within 1 mV of the follower only near 1 ms. The cell's note had assumed that the follower, biased in normal mode, keeps the reference settled, which holds for every calibration but one asked for at power-up. Two 0.3/0.13 NMOS switches in the comparator now join the follower's output, the middle node and the reference while hold is high, so the reference starts at the follower's level when the filter is released. The same deck then counted edges every 31.1 us from 120 us on and decided the first window at 622 us. `make crossings` on commit 737037a gives -0.12% at that crossing and -0.21%, -0.23% and -0.04% at the other three, and the bench at typ gives -0.09% (`signoff sim signoff/diptune.toml osc_powerup --corner typ`).
 
+## CI time
+
+**Whole-circuit transients at trtol 1.** Once a deck holds an XSPICE device, ngspice lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the osc and calib transients took about a quarter more timepoints than the analog core alone would. `set xtrtol=7` restores the analog default, and the step limit that keeps comparator edges converging went from 20 to 50 ns, which had run through at typ and slow_cold in the runs that chased the 'timestep too small' stops (Simulation). On the osc deck at typ, 553 us from a settled operating point, the timepoints went from 58,813 to 31,334 and the counted oscillation from 39.680459 to 39.679069 kHz (osc_error -0.170% to -0.174%, run with ngspice outside the bench on the deck that `signoff sim signoff/diptune.toml osc --corner typ` wrote at commit 9e96bec). Of the timepoints left, 63% fall within 60 ns after a clock edge: each edge of the 1 MHz clock source is a pair of breakpoints, after which ngspice restarts from a tenth of the last step and doubles it a dozen times.
+
+**Source stepping failed at slow_cold.** No operating point of the filter converges by plain Newton, and gmin stepping takes about 1,400 iterations each. With gmin stepping skipped (`.option gminsteps=0`), source stepping found the same points in a third of the iterations at typ (mono bench 5.8 to 2.3 CPU minutes, f0 within 0.01 Hz at every code), but at slow_cold it failed at code 32 in the osc bench's AC and in nearly every deck of the ac bench with mismatch, where ngspice then fell back to a transient operating point (`signoff sim signoff/diptune.toml osc --corner slow_cold` and `... ac --corner slow_cold --samples 8`, stopped after 6 samples). Running such a deck again with gmin stepping made the slow corner dearer than before, so gmin stepping stays. Nodesets on every node from the solution at the neighbouring code did not let plain Newton converge either.
+
+**Tuning search one code off its first bracket.** f0 lies about one code above the chord from code 0 to 63 near the middle at every corner, so the three codes around the chord's guess always had to be widened by one or two. The search now starts from the guess and the code below it, which takes 4 to 5 operating points instead of 6 and picks the same code (29, 47 and 16 at typ, slow_cold and fast_hot, ac bench on commit 8921c42).
+
 ## Open
 
 **Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 737037a) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.6 and -49.3 mrad with bcs, and osc_error is met at all four (-0.33% to -0.03%). With every other part built, the row is taken as out of reach: the compensation is a cmim against the rppd's own capacitance, the two take independent corners in the kit (a 10% move of either is about 40 mrad here), and a compensation that tracks would need either R2's body on OUT, whose junction the kit does not model, or a trim per part that the architecture does not have.
