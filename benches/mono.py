@@ -12,7 +12,7 @@ from diptune_meas.bench import BenchError, Run, cost_figures, figure
 
 def main():
     run = Run()
-    responses = tuning.sweep(run, "mono", list(range(64)), 200)
+    responses = tuning.sweep_chained(run, "mono", list(range(64)), 200)
     f0 = [acfit.fit(frequency, out)["f0"] for frequency, out, _ in (responses[code] for code in range(64))]
     rising, step = acfit.monotonic(f0)
     figure("monotonic", rising)

@@ -4,7 +4,7 @@ import math
 import os
 
 from . import acfit, rawfile
-from .bench import BenchError, code_alters, core
+from .bench import BenchError, code_alters, code_bits, core
 
 TAP = "v(xdut.xfilter.tap)"
 
@@ -61,3 +61,60 @@ def search(run, target, widen=6):
 def f0_at(run, name, code):
     frequency, out, _ = sweep(run, name, [code], 400)[code]
     return acfit.fit(frequency, out)["f0"]
+
+
+def bit_path(rising, vdd):
+    """Levels that one code bit passes through between two operating points of the chain.
+
+    The dac_switch's input stage turns near 0.51 vdd. A falling bit converges when it jumps across
+    that and lands 50 mV or more beyond it, while a rising bit that jumps leaves Newton's method
+    without a solution, so it crosses in 1 mV steps."""
+    if rising:
+        return [0.45 * vdd, *(vdd * (0.49 + 0.05 * step / 50) for step in range(51)), 0.6 * vdd, vdd]
+    return [0.7 * vdd, 0.3 * vdd, 0.0]
+
+
+def chained_operating_points(run, name, codes):
+    """Node voltages at every code as .nodeset lines, each code reached from the last one's solution.
+
+    From scratch, each operating point needs about 1,400 iterations of gmin stepping. Here only the
+    first does: the codes follow a Gray sequence, one bit at a time, and each point of a paused dc
+    sweep of an unconnected source starts from the one before, internal device nodes included."""
+    order = [index ^ (index >> 1) for index in range(64)]
+    control = [*code_alters(order[0], run.vdd), "stop after 1", "dc vpause 0 1 1e-4", f"wrnodev {name}_{order[0]}.ns"]
+    for before, after in zip(order, order[1:]):
+        bit = (before ^ after).bit_length() - 1
+        for level in bit_path(after >> bit & 1, run.vdd):
+            control += [f"alter vb{bit} dc = {level:.6g}", "step"]
+        control.append(f"wrnodev {name}_{after}.ns")
+    circuit = [*core(run.vdd, code=order[0], rsrc=source_resistance()), "vpause pause 0 0", "rpause pause 0 1meg"]
+    for stale in run.folder.glob(f"{name}_*.ns"):
+        stale.unlink()
+    run.simulate(name, circuit, control)
+    nodesets = {}
+    for code in codes:
+        path = run.folder / f"{name}_{code}.ns"
+        if not path.is_file():
+            raise BenchError(f"{name}: no operating point written for code {code}")
+        lines = [line.replace(".ic ", ".nodeset ", 1) for line in path.read_text().splitlines() if line.startswith(".ic ")]
+        if not lines:
+            raise BenchError(f"{path} holds no node voltage")
+        nodesets[code] = lines
+    return nodesets
+
+
+def sweep_chained(run, name, codes, points_per_decade=100):
+    """The same as sweep, with each code's operating point started from the chain's solution.
+
+    Each code has its own deck, since nodesets are read with the netlist, and each converges by
+    plain Newton in a few iterations."""
+    nodesets = chained_operating_points(run, f"{name}_chain", codes)
+    responses = {}
+    for code in codes:
+        circuit = [line for line in core(run.vdd, code=code, rsrc=source_resistance()) if not line.startswith(".nodeset")]
+        deck = f"{name}_{code}"
+        run.simulate(deck, [*circuit, *nodesets[code]], [f"ac dec {points_per_decade} 8k 200k", f"write {deck}.raw v(out) {TAP}"])
+        plot = rawfile.last(run.folder / f"{deck}.raw", "AC")
+        responses[code] = (plot["frequency"].real, plot["v(out)"], plot[TAP])
+    return responses
+

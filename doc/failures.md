@@ -116,6 +116,8 @@ The fix keeps the filter out of the large-signal state rather than changing its 
 
 **Tuning search one code off its first bracket.** f0 lies about one code above the chord from code 0 to 63 near the middle at every corner, so the three codes around the chord's guess always had to be widened by one or two. The search now starts from the guess and the code below it, which takes 4 to 5 operating points instead of 6 and picks the same code (29, 47 and 16 at typ, slow_cold and fast_hot, ac bench on commit 8921c42).
 
+**Mono bench: 64 operating points from scratch.** Each code's AC analysis found its operating point afresh with gmin stepping, 5.8 to 6.1 CPU minutes a sample. ngspice rebuilds the circuit for every analysis, so neither `alter` nor a nodeset on the external nodes let one code start from the last (the devices' internal nodes, 2,588 of the 3,341 equations, cannot take a nodeset). A paused dc sweep keeps its whole solution from point to point, so the bench now walks the 64 codes in a Gray sequence inside one such sweep, one bit at a time, writes the node voltages at each code, and runs each code's AC in its own deck with those as nodesets, where plain Newton converges in about 4 iterations. A rising bit must cross the dac_switch's input threshold (near 0.51 vdd) in 1 mV steps, because a jump leaves Newton without a solution, while a falling bit may jump. On commit 7f744b3's circuit at typ the f0 of every code agreed with the old bench within 0.02 Hz and the smallest step of the 8 mismatch samples was the same (480.2 Hz), at 2.65 CPU minutes a sample, with gmin stepping only at the first point of each chain (`signoff sim signoff/diptune.toml mono --corner typ --samples 8`). The same chain also found the operating point at code 60 of a slow_cold mismatch sample where gmin and source stepping from scratch both failed.
+
 ## Open
 
 **Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 737037a) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.6 and -49.3 mrad with bcs, and osc_error is met at all four (-0.33% to -0.03%). With every other part built, the row is taken as out of reach: the compensation is a cmim against the rppd's own capacitance, the two take independent corners in the kit (a 10% move of either is about 40 mrad here), and a compensation that tracks would need either R2's body on OUT, whose junction the kit does not model, or a trim per part that the architecture does not have.
