@@ -5,13 +5,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 PYTHON ?= python3
 
-LEAVES := ota_core dac_switch dac_array comparator mode_switch hold_switch vcm_gen bias servo
+LEAVES := ota_core dac_switch dac_array comparator mode_switch hold_switch vcm_gen bias servo overload_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := build/gds/dac_array.gds
 
-.PHONY: all netlists layouts test unit-test signoff kit-rules calibrate crossings plots layout-plot clean
+.PHONY: all netlists layouts test unit-test signoff kit-rules calibrate crossings overload-sweep plots layout-plot clean
 
 all: netlists layouts cosim
 
@@ -66,7 +66,7 @@ calibrate: all
 
 # each block's shortest bench at the corner crossings, outside CI; the corners run side by side,
 # one ngspice thread each, with a run folder each
-CROSSING_BENCHES := ota booster comparator servo vcm offset idd ring ac osc osc_powerup
+CROSSING_BENCHES := ota booster comparator servo vcm offset idd ring ac osc osc_powerup overload
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 
 crossings: all
@@ -77,6 +77,20 @@ crossings: all
 			--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	done ) & done; wait
 	$(PYTHON) scripts/record_crossings.py build/crossings doc/crossings.md
+
+# input bursts from 20 mV to 0.45 V and 0.45 V steps at three corners, outside CI; the corners run
+# side by side, one ngspice thread each, with a run folder each
+OVERLOAD_CORNERS := slow_cold typ fast_hot
+
+overload-sweep: all
+	@mkdir -p build/overload
+	@echo "run of $$(date -u +%F) on commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')" > build/overload/run.txt
+	@for corner in $(OVERLOAD_CORNERS); do \
+		echo "overload sweep at $$corner"; \
+		signoff sim signoff/diptune.toml overload --corner $$corner --samples 0 -j 1 --at sweep=1 --out build/overload/$$corner \
+			> build/overload/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/record_overload.py build/overload build/overload/run.txt doc/overload.md
 
 # the datasheet's curves, from an ac run and the raw file of the last make calibrate
 AC_RUN := build/signoff/diptune.sim.ac/spec/ac/typ

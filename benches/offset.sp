@@ -10,6 +10,7 @@ diptune output and node a against the mid-rail level in normal mode
 .include ../build/xschem/vcm_gen.spice
 .include ../build/xschem/bias.spice
 .include ../build/xschem/servo.spice
+.include ../build/xschem/overload_detector.spice
 .include ../spice/ota.sp
 .include ../spice/biquad.sp
 .include ../spice/diptune_core.sp

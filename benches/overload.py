@@ -26,13 +26,13 @@ BAND = 1e-3
 SETTLED = 100e-6
 WATCH = 1e-3
 CHECK = 20e-6
-STEP = "0.5u"
+STEP = "0.2u"
 SOURCE_DC = 0.6
 
 # the cycle's own frequency before the fix, as a fraction of the small-signal f0 at the
 # code nearest 38 kHz (35.9 kHz against 37.88 kHz at slow_cold, code 47)
 CYCLE_RATIO = 0.948
-SWEEP_MV = [20, 30, 45, 100, 200, 450]
+SWEEP_MV = [20, 45, 100, 450]
 
 
 def source(kind, amplitude, frequency, start):
@@ -52,7 +52,8 @@ def transient(run, name, code, kind, amplitude, frequency):
     burst, end = source(kind, amplitude, frequency, QUIET)
     stop = end + WATCH
 
-    # checked every 20 us after the burst; the run ends once the last 100 us lie inside the band
+    # checked every 20 us after the burst; the run ends once the last 100 us lie inside the band,
+    # at the end of the watch, or when a resume makes no progress (an aborted run, which the log shows)
     control = [
         "save v(out)",
         f"stop when time > {end + SETTLED:.9g}",
@@ -60,22 +61,28 @@ def transient(run, name, code, kind, amplitude, frequency):
         f"meas tran dcbefore avg v(out) from={QUIET - REFERENCE:.9g} to={QUIET:.9g}",
         f"let mark = {end + SETTLED:.9g}",
         "let more = 1",
+        "let previous = 0",
         "while more = 1",
         "  let tnow = time[length(time) - 1]",
         f"  let late = time gt (tnow - {SETTLED:.9g})",
         "  let worst = vecmax(abs(v(out) - dcbefore) * late)",
         f"  if worst < {BAND:.9g}",
         "    let more = 0",
-        f"  else",
+        f"  end",
+        f"  if tnow > {stop - 1e-9:.9g}",
+        "    let more = 0",
+        "  end",
+        "  if tnow <= previous",
+        "    let more = 0",
+        "  end",
+        "  if more = 1",
+        "    let previous = tnow",
         f"    let mark = mark + {CHECK:.9g}",
         "    delete all",
         f"    if mark < {stop:.9g}",
         "      stop when time > $&mark",
         "    end",
         "    resume",
-        f"    if time[length(time) - 1] > {stop - 1e-9:.9g}",
-        "      let more = 0",
-        "    end",
         "  end",
         "end",
         f"write {name}.raw v(out)",

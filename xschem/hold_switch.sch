@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {control inverter} -20 -420 0 0 0.3 0.3 {}
-T {hold switches to vcm} 380 -420 0 0 0.3 0.3 {}
+T {switches to vcm, through hold or an overload} 380 -420 0 0 0.3 0.3 {}
 T {each gate pair holds its node within tens of mV of vcm against the few uA that an OTA drives
 while its bias comes up; off, it adds a few fF and, with only the servos' few mV across it, almost no leakage} 380 -500 0 0 0.2 0.2 {}
 T {wire loads} 1180 -420 0 0 0.3 0.3 {}
@@ -18,6 +18,7 @@ C {iopin.sym} -400 -350 0 0 {name=p6 lab=vcm}
 C {iopin.sym} -400 -320 0 0 {name=p90 lab=seta}
 C {iopin.sym} -400 -290 0 0 {name=p91 lab=sout}
 C {iopin.sym} -400 -260 0 0 {name=p92 lab=mid}
+C {ipin.sym} -400 -230 0 0 {name=p93 lab=ovl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {drives two small gates} 40 -250 0 0 0.15 0.15 {}
@@ -36,28 +37,28 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MAN l=0.13u w=2u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {node a} 440 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -330 0 1 {name=p15 lab=a}
-C {lab_pin.sym} 380 -300 0 0 {name=p16 lab=hold}
+C {lab_pin.sym} 380 -300 0 0 {name=p16 lab=join}
 C {lab_pin.sym} 420 -270 0 1 {name=p17 lab=vcm}
 C {lab_pin.sym} 420 -300 0 1 {name=p18 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MAP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {node a} 440 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 30 0 1 {name=p19 lab=a}
-C {lab_pin.sym} 380 0 0 0 {name=p20 lab=holdb}
+C {lab_pin.sym} 380 0 0 0 {name=p20 lab=joinb}
 C {lab_pin.sym} 420 -30 0 1 {name=p21 lab=vcm}
 C {lab_pin.sym} 420 0 0 1 {name=p22 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {out} 840 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -330 0 1 {name=p23 lab=out}
-C {lab_pin.sym} 780 -300 0 0 {name=p24 lab=hold}
+C {lab_pin.sym} 780 -300 0 0 {name=p24 lab=join}
 C {lab_pin.sym} 820 -270 0 1 {name=p25 lab=vcm}
 C {lab_pin.sym} 820 -300 0 1 {name=p26 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MOP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {out} 840 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 30 0 1 {name=p27 lab=out}
-C {lab_pin.sym} 780 0 0 0 {name=p28 lab=holdb}
+C {lab_pin.sym} 780 0 0 0 {name=p28 lab=joinb}
 C {lab_pin.sym} 820 -30 0 1 {name=p29 lab=vcm}
 C {lab_pin.sym} 820 0 0 1 {name=p30 lab=vdd}
 C {capa.sym} 1200 -300 0 0 {name=C1 m=1 value=2f}
@@ -99,3 +100,59 @@ C {lab_pin.sym} 820 630 0 1 {name=p113 lab=sout}
 C {lab_pin.sym} 780 600 0 0 {name=p114 lab=holdb}
 C {lab_pin.sym} 820 570 0 1 {name=p115 lab=mid}
 C {lab_pin.sym} 820 600 0 1 {name=p116 lab=vdd}
+T {join, hold or ovl} -20 -920 0 0 0.3 0.3 {}
+T {the overload detector joins a and out to vcm without touching the servo switches, which stay on hold alone} -20 -980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MJP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {nor of hold and ovl, two in series} 40 -750 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -830 0 1 {name=p130 lab=vdd}
+C {lab_pin.sym} -20 -800 0 0 {name=p131 lab=hold}
+C {lab_pin.sym} 20 -770 0 1 {name=p132 lab=joinm}
+C {lab_pin.sym} 20 -800 0 1 {name=p133 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MJP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {nor of hold and ovl} 340 -750 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -830 0 1 {name=p134 lab=joinm}
+C {lab_pin.sym} 280 -800 0 0 {name=p135 lab=ovl}
+C {lab_pin.sym} 320 -770 0 1 {name=p136 lab=joinb}
+C {lab_pin.sym} 320 -800 0 1 {name=p137 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -800 0 0 {name=MJN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {nor of hold and ovl} 640 -750 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 -830 0 1 {name=p138 lab=joinb}
+C {lab_pin.sym} 580 -800 0 0 {name=p139 lab=hold}
+C {lab_pin.sym} 620 -770 0 1 {name=p140 lab=vss}
+C {lab_pin.sym} 620 -800 0 1 {name=p141 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -800 0 0 {name=MJN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {nor of hold and ovl} 940 -750 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 -830 0 1 {name=p142 lab=joinb}
+C {lab_pin.sym} 880 -800 0 0 {name=p143 lab=ovl}
+C {lab_pin.sym} 920 -770 0 1 {name=p144 lab=vss}
+C {lab_pin.sym} 920 -800 0 1 {name=p145 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MJIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {drives two small gates} 1240 -750 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -830 0 1 {name=p146 lab=vdd}
+C {lab_pin.sym} 1180 -800 0 0 {name=p147 lab=joinb}
+C {lab_pin.sym} 1220 -770 0 1 {name=p148 lab=join}
+C {lab_pin.sym} 1220 -800 0 1 {name=p149 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -800 0 0 {name=MJIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {drives two small gates} 1540 -750 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 -830 0 1 {name=p150 lab=join}
+C {lab_pin.sym} 1480 -800 0 0 {name=p151 lab=joinb}
+C {lab_pin.sym} 1520 -770 0 1 {name=p152 lab=vss}
+C {lab_pin.sym} 1520 -800 0 1 {name=p153 lab=vss}
+C {capa.sym} 1200 0 0 0 {name=C3 m=1 value=2f}
+T {wire load} 1220 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 -30 0 1 {name=p154 lab=join}
+C {lab_pin.sym} 1200 30 0 1 {name=p155 lab=vss}
+C {capa.sym} 1200 150 0 0 {name=C4 m=1 value=2f}
+T {wire load} 1220 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 120 0 1 {name=p156 lab=joinb}
+C {lab_pin.sym} 1200 180 0 1 {name=p157 lab=vss}
+C {capa.sym} 1200 300 0 0 {name=C5 m=1 value=1f}
+T {wire load} 1220 290 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 270 0 1 {name=p158 lab=joinm}
+C {lab_pin.sym} 1200 330 0 1 {name=p159 lab=vss}
