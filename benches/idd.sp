@@ -44,7 +44,7 @@ xdut vdd 0 iref inp out vcm hold osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 
 
 * starting guesses near mid-rail for the integrating nodes, the servo loops and the tap
 .nodeset v(out)={0.46*vdd} v(vcm)={0.46*vdd} v(xdut.set)={0.46*vdd} v(xdut.xfilter.a)={0.46*vdd} v(xdut.xfilter.vref)={0.46*vdd}
-+ v(xdut.xfilter.sout)={0.46*vdd} v(xdut.seta)={0.46*vdd} v(xdut.xfilter.tap)={0.46*vdd}
++ v(xdut.sout)={0.46*vdd} v(xdut.seta)={0.46*vdd} v(xdut.xfilter.tap)={0.46*vdd}
 
 .tran 0.5u 100u
 .meas tran isupply avg i(vvdd) from=50u to=100u

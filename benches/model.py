@@ -41,14 +41,14 @@ def code_sources(code, vdd):
     return [f"vb{bit} b{bit} 0 dc {vdd * level}" for bit, level in zip(range(5, -1, -1), code_bits(code))]
 
 
-def references(vdd, held=("icomp", "ilad", "iserv1", "iserv2", "idet")):
+def references(vdd, held=("icomp", "ilad", "iserv1", "iserv2")):
     """iref, the bias mirrors and the mid-rail reference as in diptune_core, with the unused mirror outputs held at mid."""
     mid = 0.46 * vdd
     return [
         "vvdd vdd 0 {vdd}",
         "iiref 0 iref dc 1u",
         "rref iref 0 100meg",
-        "xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad vcm idiv iserv1 iserv2 idet bias",
+        "xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad vcm idiv iserv1 iserv2 pg bias",
         f"vset set 0 dc {mid:.4g}",
         "xvcm vdd 0 set mid idiv vcm vcm_gen",
         *(f"vhold{name} {name} 0 dc {mid:.4g}" for name in held),
@@ -73,9 +73,9 @@ def ota_block(run):
     circuit += [
         "xcomp vdd 0 out2 0 icomp comp_out 0 comparator",
         "ccomp comp_out 0 5f",
-        "xservo1 vdd 0 mid out2 iserv1 sout 0 vdd servo",
-        "xservo2 vdd 0 mid out1 iserv2 seta 0 vdd servo",
-        "xovl vdd 0 out2 idet 0 0 ovl frz frzb overload_detector",
+        "xservo1 vdd 0 mid out2 iserv1 sout drive1 servo",
+        "xservo2 vdd 0 mid out1 iserv2 seta drive2 servo",
+        "xovl vdd 0 out2 pg 0 0 mid sout seta drive1 drive2 join joinb overload_detector",
         f"vsout sout 0 dc {mid:.4g}",
         f"vseta seta 0 dc {mid:.4g}",
     ]

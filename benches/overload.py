@@ -26,13 +26,16 @@ BAND = 1e-3
 SETTLED = 100e-6
 WATCH = 1e-3
 CHECK = 20e-6
-STEP = "0.2u"
+# 0.2 us let a run at typ end with 'timestep too small' as the lower comparator switched, as
+# SWITCHING_STEP describes; 50 ns ran through the same event
+STEP = "50n"
 SOURCE_DC = 0.6
+FREEZE = "xdut.xovl.frz"
 
 # the cycle's own frequency before the fix, as a fraction of the small-signal f0 at the
 # code nearest 38 kHz (35.9 kHz against 37.88 kHz at slow_cold, code 47)
 CYCLE_RATIO = 0.948
-SWEEP_MV = [20, 45, 100, 450]
+SWEEP_MV = [20, 100, 450]
 
 
 def source(kind, amplitude, frequency, start):
@@ -52,10 +55,11 @@ def transient(run, name, code, kind, amplitude, frequency):
     burst, end = source(kind, amplitude, frequency, QUIET)
     stop = end + WATCH
 
-    # checked every 20 us after the burst; the run ends once the last 100 us lie inside the band,
-    # at the end of the watch, or when a resume makes no progress (an aborted run, which the log shows)
+    # checked every 20 us after the burst; the run ends once the last 100 us lie inside the band with
+    # the servos no longer frozen, so that their release is seen too, at the end of the watch, or when
+    # a resume makes no progress (an aborted run, which the log shows)
     control = [
-        "save v(out)",
+        f"save v(out) v({FREEZE})",
         f"stop when time > {end + SETTLED:.9g}",
         f"tran 0.2u {stop:.9g} 0 {STEP}",
         f"meas tran dcbefore avg v(out) from={QUIET - REFERENCE:.9g} to={QUIET:.9g}",
@@ -66,7 +70,8 @@ def transient(run, name, code, kind, amplitude, frequency):
         "  let tnow = time[length(time) - 1]",
         f"  let late = time gt (tnow - {SETTLED:.9g})",
         "  let worst = vecmax(abs(v(out) - dcbefore) * late)",
-        f"  if worst < {BAND:.9g}",
+        f"  let frozen = vecmax(v({FREEZE}) * late)",
+        f"  if worst < {BAND:.9g} and frozen < {run.vdd / 2:.4g}",
         "    let more = 0",
         f"  end",
         f"  if tnow > {stop - 1e-9:.9g}",

@@ -25,10 +25,10 @@ rinp inpm inp 40k
 rinn inm inn 40k
 vout out 0 dc {vdd/2} ac 0
 
-xdut vddc 0 inp inn ib out 0 vdd servo
+xdut vddc 0 inp inn ib out out servo
 
 * loop copy with its next stage, the filter taken as unity gain from the 18 pF node to inn
-xloop vdd 0 lref lfb ib2 lout 0 vdd servo
+xloop vdd 0 lref lfb ib2 lout lout servo
 vlref lrefm 0 {vcm}
 rlref lrefm lref 40k
 xr1 lout r1 0 rppd w=0.5e-6 l=1305e-6 m=1 b=0

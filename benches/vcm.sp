@@ -13,7 +13,7 @@ iref vdd iref dc 1u pwl(0 0 10u 1u)
 rref vdd iref 50meg
 cref iref 0 100f
 
-xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad vcm idiv iserv1 iserv2 idet bias
+xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad vcm idiv iserv1 iserv2 pg bias
 * set tied to mid, as a buffer of the divider alone
 xvcm vdd ret mid mid idiv vcm vcm_gen
 vret ret 0 0

@@ -1,4 +1,5 @@
-.subckt biquad vdd vss inp out vcm hold mid osc_en kick relay ipre1 idac1 ipre2 idac2 ilad iserv1 iserv2 idet seta b5 b4 b3 b2 b1 b0
+.subckt biquad vdd vss inp out vcm hold mid osc_en kick relay ipre1 idac1 ipre2 idac2 ilad iserv1 iserv2 seta
++ sout drive1 drive2 join joinb b5 b4 b3 b2 b1 b0
 
 * integrators
 xota1 vdd vss vref out a ipre1 idac1 b5 b4 b3 b2 b1 b0 ota
@@ -12,8 +13,9 @@ xota2 vdd vss a inn2 out ipre2 idac2 b5 b4 b3 b2 b1 b0 ota
 * 0.46 to 0.54, so that their nodes rise with mid at power-up and the loops need not slew before
 * the first count; returned to mid itself they carried the servos' 38 khz current into mid's
 * 1.4 mohm divider, and the ripple reached ota1's reference and vcm
-xservo1 vdd vss mid out iserv1 sout frz frzb servo
-xservo2 vdd vss mid a iserv2 seta frz frzb servo
+* their output currents reach sout and seta through the overload detector's switches (diptune_core)
+xservo1 vdd vss mid out iserv1 sout drive1 servo
+xservo2 vdd vss mid a iserv2 seta drive2 servo
 xrqa sout rqa vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqb rqa rqb vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
 xrqc rqb rqc vss rppd w=0.5e-6 l=1305e-6 m=1 b=0
@@ -39,10 +41,9 @@ xcqd vref vss cap_cmim w=56.6u l=56.6u
 * damping and relay switches
 xmode vdd vss osc_en kick relay vcm inp tap c1p inn2 ilad mode_switch
 
-* integrators held at vcm and servos at mid through reset and power-up; the overload detector
-* joins the integrators to vcm alone and freezes the servos meanwhile
-xhold vdd vss hold a out vcm seta sout mid ovl hold_switch
-xovl vdd vss out idet osc_en hold ovl frz frzb overload_detector
+* integrators held at vcm and servos at mid through reset and power-up; join is hold, or the
+* overload detector's own action on the integrators alone
+xhold vdd vss hold a out vcm seta sout mid join joinb hold_switch
 
 * c1, 20 pF in four plates
 xc1a c1p a cap_cmim w=57.7u l=57.7u

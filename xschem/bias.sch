@@ -24,7 +24,7 @@ C {iopin.sym} -400 -230 0 0 {name=p10 lab=ivcm}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=idiv}
 C {iopin.sym} -400 -170 0 0 {name=p90 lab=iserv1}
 C {iopin.sym} -400 -140 0 0 {name=p91 lab=iserv2}
-C {iopin.sym} -400 -110 0 0 {name=p92 lab=idet}
+C {iopin.sym} -400 -110 0 0 {name=p92 lab=pg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNRA l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {upper device, 20x the W/L of MNRB} 40 50 0 0 0.15 0.15 {}
@@ -146,10 +146,3 @@ C {lab_pin.sym} 3020 30 0 1 {name=p86 lab=iserv2}
 C {lab_pin.sym} 2980 0 0 0 {name=p87 lab=pg}
 C {lab_pin.sym} 3020 -30 0 1 {name=p88 lab=vdd}
 C {lab_pin.sym} 3020 0 0 1 {name=p89 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=MPDET l=64u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {20 nA for the overload detector, same as MPSERV1} 3340 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3320 30 0 1 {name=p93 lab=idet}
-C {lab_pin.sym} 3280 0 0 0 {name=p94 lab=pg}
-C {lab_pin.sym} 3320 -30 0 1 {name=p95 lab=vdd}
-C {lab_pin.sym} 3320 0 0 1 {name=p96 lab=vdd}

@@ -18,7 +18,8 @@ C {iopin.sym} -400 -350 0 0 {name=p6 lab=vcm}
 C {iopin.sym} -400 -320 0 0 {name=p90 lab=seta}
 C {iopin.sym} -400 -290 0 0 {name=p91 lab=sout}
 C {iopin.sym} -400 -260 0 0 {name=p92 lab=mid}
-C {ipin.sym} -400 -230 0 0 {name=p93 lab=ovl}
+C {ipin.sym} -400 -230 0 0 {name=p93 lab=join}
+C {ipin.sym} -400 -200 0 0 {name=p94 lab=joinb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {drives two small gates} 40 -250 0 0 0.15 0.15 {}
@@ -100,59 +101,4 @@ C {lab_pin.sym} 820 630 0 1 {name=p113 lab=sout}
 C {lab_pin.sym} 780 600 0 0 {name=p114 lab=holdb}
 C {lab_pin.sym} 820 570 0 1 {name=p115 lab=mid}
 C {lab_pin.sym} 820 600 0 1 {name=p116 lab=vdd}
-T {join, hold or ovl} -20 -920 0 0 0.3 0.3 {}
-T {the overload detector joins a and out to vcm without touching the servo switches, which stay on hold alone} -20 -980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MJP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {nor of hold and ovl, two in series} 40 -750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -830 0 1 {name=p130 lab=vdd}
-C {lab_pin.sym} -20 -800 0 0 {name=p131 lab=hold}
-C {lab_pin.sym} 20 -770 0 1 {name=p132 lab=joinm}
-C {lab_pin.sym} 20 -800 0 1 {name=p133 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MJP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {nor of hold and ovl} 340 -750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -830 0 1 {name=p134 lab=joinm}
-C {lab_pin.sym} 280 -800 0 0 {name=p135 lab=ovl}
-C {lab_pin.sym} 320 -770 0 1 {name=p136 lab=joinb}
-C {lab_pin.sym} 320 -800 0 1 {name=p137 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -800 0 0 {name=MJN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {nor of hold and ovl} 640 -750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 -830 0 1 {name=p138 lab=joinb}
-C {lab_pin.sym} 580 -800 0 0 {name=p139 lab=hold}
-C {lab_pin.sym} 620 -770 0 1 {name=p140 lab=vss}
-C {lab_pin.sym} 620 -800 0 1 {name=p141 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -800 0 0 {name=MJN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {nor of hold and ovl} 940 -750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 -830 0 1 {name=p142 lab=joinb}
-C {lab_pin.sym} 880 -800 0 0 {name=p143 lab=ovl}
-C {lab_pin.sym} 920 -770 0 1 {name=p144 lab=vss}
-C {lab_pin.sym} 920 -800 0 1 {name=p145 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MJIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {drives two small gates} 1240 -750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -830 0 1 {name=p146 lab=vdd}
-C {lab_pin.sym} 1180 -800 0 0 {name=p147 lab=joinb}
-C {lab_pin.sym} 1220 -770 0 1 {name=p148 lab=join}
-C {lab_pin.sym} 1220 -800 0 1 {name=p149 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -800 0 0 {name=MJIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {drives two small gates} 1540 -750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 -830 0 1 {name=p150 lab=join}
-C {lab_pin.sym} 1480 -800 0 0 {name=p151 lab=joinb}
-C {lab_pin.sym} 1520 -770 0 1 {name=p152 lab=vss}
-C {lab_pin.sym} 1520 -800 0 1 {name=p153 lab=vss}
-C {capa.sym} 1200 0 0 0 {name=C3 m=1 value=2f}
-T {wire load} 1220 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1200 -30 0 1 {name=p154 lab=join}
-C {lab_pin.sym} 1200 30 0 1 {name=p155 lab=vss}
-C {capa.sym} 1200 150 0 0 {name=C4 m=1 value=2f}
-T {wire load} 1220 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1200 120 0 1 {name=p156 lab=joinb}
-C {lab_pin.sym} 1200 180 0 1 {name=p157 lab=vss}
-C {capa.sym} 1200 300 0 0 {name=C5 m=1 value=1f}
-T {wire load} 1220 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1200 270 0 1 {name=p158 lab=joinm}
-C {lab_pin.sym} 1200 330 0 1 {name=p159 lab=vss}
+T {a and out follow join, which is hold or the overload detector's own action; the servo switches follow hold alone} -20 -980 0 0 0.2 0.2 {}

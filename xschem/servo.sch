@@ -20,8 +20,7 @@ C {ipin.sym} -400 -440 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -410 0 0 {name=p4 lab=inn}
 C {iopin.sym} -400 -380 0 0 {name=p5 lab=ibias}
 C {opin.sym} -400 -350 0 0 {name=p6 lab=out}
-C {ipin.sym} -400 -320 0 0 {name=p7 lab=freeze}
-C {ipin.sym} -400 -290 0 0 {name=p8 lab=freezeb}
+C {opin.sym} -400 -320 0 0 {name=p7 lab=drive}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {diode for the tail and MPC} 40 50 0 0 0.15 0.15 {}
@@ -197,24 +196,8 @@ C {capa.sym} 1500 1150 0 0 {name=C11 m=1 value=2f}
 C {lab_pin.sym} 1500 1120 0 0 {name=l99 lab=out}
 C {lab_pin.sym} 1500 1180 0 0 {name=l100 lab=vss}
 T {estimated wire loads, removed once drawn} 1750 1150 0 0 0.2 0.2 {}
-T {freeze} 2680 -620 0 0 0.3 0.3 {}
-T {while the overload detector acts, both output currents go to inp instead of the integration capacitor, so the
-devices and their bias keep running and the stored correction keeps its charge; the switches are the smallest
-the kit draws, because they pass well under 1 nA and each fC they inject moves the output by 0.5 mV} 2680 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -450 0 0 {name=MSW l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum size, about 0.03 fC of channel charge onto out} 2740 -400 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2720 -480 0 1 {name=l120 lab=out}
-C {lab_pin.sym} 2680 -450 0 0 {name=l121 lab=freezeb}
-C {lab_pin.sym} 2720 -420 0 1 {name=l122 lab=drive}
-C {lab_pin.sym} 2720 -450 0 1 {name=l123 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -450 0 0 {name=MPARK l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {holds drive near the output's level while frozen} 3040 -400 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3020 -480 0 1 {name=l124 lab=drive}
-C {lab_pin.sym} 2980 -450 0 0 {name=l125 lab=freeze}
-C {lab_pin.sym} 3020 -420 0 1 {name=l126 lab=inp}
-C {lab_pin.sym} 3020 -450 0 1 {name=l127 lab=vss}
+T {output currents leave on drive, which the filter joins to out; the overload detector steers them to mid
+instead while it freezes the servo, so the stored correction keeps its charge} 2680 -560 0 0 0.2 0.2 {}
 C {capa.sym} 1650 1150 0 0 {name=C12 m=1 value=1f}
 C {lab_pin.sym} 1650 1120 0 0 {name=l128 lab=drive}
 C {lab_pin.sym} 1650 1180 0 0 {name=l129 lab=vss}
