@@ -24,9 +24,12 @@ def read(folder, corner):
     text = logs[0].read_text(errors="replace")
     bursts = BURST.findall(text)
     figures = dict(FIGURE.findall(text))
-    if not bursts or "largest_recovering_cycle_mv" not in figures:
+    if not bursts:
         failure = next(iter(re.findall(r"(?m)^.*(?:failed|error|Error).*$", text)), "the sweep printed no figures")
         return None, figures, failure[:200]
+    if "largest_recovering_cycle_mv" not in figures:
+        failure = next(iter(re.findall(r"(?m)^.*(?:failed|error|Error).*$", text)), "")
+        return bursts, figures, failure[:200] or "the sweep had not finished when this record was written"
     return bursts, figures, None
 
 
@@ -52,18 +55,21 @@ def main(folder, run, record):
             lines += ["", f"The sweep failed: {reason}"]
             failed.append(corner)
             continue
-        code = int(float(figures.get("code_38k", "nan")))
-        lines += ["", f"Code {code}, cycle frequency {float(figures['cycle_khz']):.2f} kHz. The largest 38.0 kHz burst up to which every burst "
-                  f"recovers is {int(float(figures['largest_recovering_carrier_mv']))} mV peak, and the largest at the cycle's frequency "
-                  f"{int(float(figures['largest_recovering_cycle_mv']))} mV.", "",
-                  "| input | frequency (kHz) | peak (mV) | OUT's largest deviation (mV) | recovery (us) | deviation at the end (mV) | recovers |",
+        if reason:
+            lines += ["", f"Only the bursts below were run: {reason}."]
+            failed.append(corner)
+        else:
+            lines += ["", f"Code {int(float(figures['code_38k']))}, cycle frequency {float(figures['cycle_khz']):.2f} kHz. The largest 38.0 kHz burst "
+                      f"up to which every burst recovers is {int(float(figures['largest_recovering_carrier_mv']))} mV peak, and the largest at the "
+                      f"cycle's frequency {int(float(figures['largest_recovering_cycle_mv']))} mV."]
+        lines += ["", "| input | frequency (kHz) | peak (mV) | OUT's largest deviation (mV) | recovery (us) | deviation at the end (mV) | recovers |",
                   "|---|---|---|---|---|---|---|"]
         for kind, frequency, millivolts, swing, recovered, left, verdict in bursts:
             shown = "" if kind == "step" else frequency
             lines.append(f"| {NAMES[kind]} | {shown} | {millivolts} | {swing} | {recovered} | {left} | {'yes' if verdict == 'recovers' else 'no'} |")
     Path(record).write_text("\n".join(lines) + "\n")
     if failed:
-        sys.exit(f"the sweep failed at {', '.join(failed)}")
+        sys.exit(f"the sweep failed or was incomplete at {', '.join(failed)}")
 
 
 if __name__ == "__main__":
