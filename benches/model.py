@@ -49,7 +49,7 @@ def references(vdd, held=("icomp", "ilad", "iserv1", "iserv2")):
         "vvdd vdd 0 {vdd}",
         "iiref 0 iref dc 1u",
         "rref iref 0 100meg",
-        "xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad vcm idiv iserv1 iserv2 bias",
+        "xbias vdd 0 iref ipre1 idac1 ipre2 idac2 icomp ilad vcm idiv iserv1 iserv2 pg bias",
         f"vset set 0 dc {mid:.4g}",
         "xvcm vdd 0 set mid idiv vcm vcm_gen",
         *(f"vhold{name} {name} 0 dc {mid:.4g}" for name in held),
@@ -74,8 +74,9 @@ def ota_block(run):
     circuit += [
         "xcomp vdd 0 out2 0 icomp comp_out 0 comparator",
         "ccomp comp_out 0 5f",
-        "xservo1 vdd 0 mid out2 iserv1 sout servo",
-        "xservo2 vdd 0 mid out1 iserv2 seta servo",
+        "xservo1 vdd 0 mid out2 iserv1 sout drive1 servo",
+        "xservo2 vdd 0 mid out1 iserv2 seta drive2 servo",
+        "xovl vdd 0 out2 pg 0 0 mid sout seta drive1 drive2 join joinb overload_detector",
         f"vsout sout 0 dc {mid:.4g}",
         f"vseta seta 0 dc {mid:.4g}",
     ]
