@@ -18,7 +18,8 @@ def main():
     run = Run()
     _, code, _, _ = tuning.search(run, TARGET)
     stop = SETTLE + PERIODS / TARGET
-    circuit = core(run.vdd, code=code, rsrc=tuning.source_resistance(), inp_tran=f"sin(0.6 20m {TARGET:g})")
+    circuit = [*core(run.vdd, code=code, rsrc=tuning.source_resistance(), inp_tran=f"sin(0.6 20m {TARGET:g})", nodesets=False),
+               *tuning.chained_nodesets(run, "hd3_chain", [code])[code]]
     run.simulate("hd3", circuit, [f"tran 0.2u {stop:.6g} 0 0.2u", "write hd3.raw v(out)"])
     plot = rawfile.last(run.folder / "hd3.raw", "Transient")
     figure("code_38k", code)

@@ -12,7 +12,9 @@ from diptune_meas.bench import BenchError, Run, cost_figures, figure
 
 def main():
     run = Run()
-    responses = tuning.sweep_chained(run, "mono", list(range(64)), 200)
+    # a Gray sequence from the reset code, so that the chain of operating points moves one bit a step
+    codes = [index ^ (index >> 1) ^ 32 for index in range(64)]
+    responses = tuning.sweep(run, "mono", codes, 200)
     f0 = [acfit.fit(frequency, out)["f0"] for frequency, out, _ in (responses[code] for code in range(64))]
     rising, step = acfit.monotonic(f0)
     figure("monotonic", rising)

@@ -26,9 +26,10 @@ BAND = 1e-3
 SETTLED = 100e-6
 WATCH = 1e-3
 CHECK = 20e-6
-# 0.2 us let a run at typ end with 'timestep too small' as the lower comparator switched, as
-# SWITCHING_STEP describes; 50 ns ran through the same event
-STEP = "50n"
+# the detector's comparators and one-shot switch during the burst, and a step across such an edge
+# that fails ends the run with 'timestep too small' (SWITCHING_STEP): 0.2 us did at typ, and 50 ns
+# did in two mismatch samples at slow_cold once their operating points came from the chain
+STEP = "20n"
 SOURCE_DC = 0.6
 FREEZE = "xdut.xovl.frz"
 
@@ -51,7 +52,8 @@ def source(kind, amplitude, frequency, start):
 
 def transient(run, name, code, kind, amplitude, frequency):
     """One burst and the silence after it: OUT's time, its deviation from the DC before, and the burst's end."""
-    lines = [line for line in core(run.vdd, code=code, rsrc=tuning.source_resistance()) if not line.startswith("vsrc ")]
+    lines = [line for line in core(run.vdd, code=code, rsrc=tuning.source_resistance(), nodesets=False) if not line.startswith("vsrc ")]
+    lines += tuning.chained_nodesets(run, f"{name}_chain", [code])[code]
     burst, end = source(kind, amplitude, frequency, QUIET)
     stop = end + WATCH
 

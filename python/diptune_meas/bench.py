@@ -101,7 +101,7 @@ def code_alters(code, vdd):
     return [f"alter vb{bit} dc = {vdd * level}" for bit, level in zip(range(5, -1, -1), code_bits(code))]
 
 
-def nodesets(vdd, prefix):
+def starting_guesses(vdd, prefix):
     """Starting guesses for the operating point: the filter's integrating nodes and the tap sit near mid-rail.
 
     Without them Newton's method found no operating point at some codes and mismatch samples,
@@ -114,8 +114,10 @@ def nodesets(vdd, prefix):
     return [".nodeset " + " ".join(f"v({node})={mid:.4g}" for node in nodes)]
 
 
-def core(vdd, code=32, rsrc=1000.0, inp_ac=1.0, inp_tran="", osc_en="0", kick="0", comp_en="0"):
-    """diptune_core with its reference current, input source and load; the mode pins take a source's value text."""
+def core(vdd, code=32, rsrc=1000.0, inp_ac=1.0, inp_tran="", osc_en="0", kick="0", comp_en="0", nodesets=True):
+    """diptune_core with its reference current, input source and load; the mode pins take a source's value text.
+
+    Without nodesets the deck takes a whole set of them from the caller (tuning.chained_nodesets)."""
     lines = [
         "vvdd vdd 0 {vdd}",
         "* reference current, with the output resistance of a cascoded source",
@@ -134,9 +136,8 @@ def core(vdd, code=32, rsrc=1000.0, inp_ac=1.0, inp_tran="", osc_en="0", kick="0
         f"vcompen comp_en 0 {comp_en}",
         *(f"vb{bit} b{bit} 0 dc {vdd * level}" for bit, level in zip(range(5, -1, -1), code_bits(code))),
         "xdut vdd 0 iref inp out vcm hold osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptune_core",
-        *nodesets(vdd, "xdut"),
     ]
-    return lines
+    return lines + (starting_guesses(vdd, "xdut") if nodesets else [])
 
 
 def logic_models(vdd):
@@ -186,7 +187,7 @@ def whole(vdd, target, cal_en_at, inp_tran="", rsrc=1000.0, powerup=False):
         *(f"c{name} {name} 0 5f" for name in ("cal_done", "cal_range", "cal_fault", "code5", "code4", "code3", "code2", "code1", "code0")),
         "xdut vdd 0 iref inp out vcm clk rst_n cal_en t9 t8 t7 t6 t5 t4 t3 t2 t1 t0",
         "+ code5 code4 code3 code2 code1 code0 cal_done cal_range cal_fault diptune",
-        *nodesets(vdd, "xdut.xcore"),
+        *starting_guesses(vdd, "xdut.xcore"),
         *logic_models(vdd),
     ]
     return lines

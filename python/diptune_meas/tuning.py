@@ -14,16 +14,19 @@ def source_resistance():
 
 
 def sweep(run, name, codes, points_per_decade=100):
-    """Response of out and of the damping tap to the source, one AC sweep per code."""
-    control = ["set appendwrite"]
+    """Response of out and of the damping tap to the source, one AC analysis per code.
+
+    Each code's operating point starts from the chain's solution (chained_nodesets), because some
+    codes of some mismatch samples have none that gmin or source stepping finds from scratch."""
+    nodesets = chained_nodesets(run, f"{name}_chain", codes)
+    responses = {}
     for code in codes:
-        control += code_alters(code, run.vdd)
-        control += [f"ac dec {points_per_decade} 8k 200k", f"write {name}.raw v(out) {TAP}"]
-    run.simulate(name, core(run.vdd, rsrc=source_resistance()), control)
-    plots = [plot for plot in rawfile.read(run.folder / f"{name}.raw") if plot.name.lower().startswith("ac")]
-    if len(plots) != len(codes):
-        raise BenchError(f"{name}: {len(plots)} AC plots for {len(codes)} codes")
-    return {code: (plot["frequency"].real, plot["v(out)"], plot[TAP]) for code, plot in zip(codes, plots)}
+        deck = f"{name}_{code}"
+        run.simulate(deck, [*core(run.vdd, code=code, rsrc=source_resistance(), nodesets=False), *nodesets[code]],
+                     [f"ac dec {points_per_decade} 8k 200k", f"write {deck}.raw v(out) {TAP}"])
+        plot = rawfile.last(run.folder / f"{deck}.raw", "AC")
+        responses[code] = (plot["frequency"].real, plot["v(out)"], plot[TAP])
+    return responses
 
 
 def search(run, target, widen=6):
@@ -64,7 +67,7 @@ def f0_at(run, name, code):
 
 
 def bit_path(rising, vdd):
-    """Levels that one code bit passes through between two operating points of the chain.
+    """Levels that one code bit passes through between two operating points of a chain.
 
     The dac_switch's input stage turns near 0.51 vdd. A falling bit converges when it jumps across
     that and lands 50 mV or more beyond it, while a rising bit that jumps leaves Newton's method
@@ -74,20 +77,40 @@ def bit_path(rising, vdd):
     return [0.7 * vdd, 0.3 * vdd, 0.0]
 
 
-def chained_operating_points(run, name, codes):
-    """Node voltages at every code as .nodeset lines, each code reached from the last one's solution.
+def bit_walk(start, codes):
+    """Codes from start to each of codes in turn, one bit apart, falling bits first."""
+    path = [start]
+    for code in codes:
+        current = path[-1]
+        for bit in sorted(range(6), key=lambda bit: not current >> bit & 1):
+            if (current ^ code) >> bit & 1:
+                current ^= 1 << bit
+                path.append(current)
+    return path
 
-    From scratch, each operating point needs about 1,400 iterations of gmin stepping. Here only the
-    first does: the codes follow a Gray sequence, one bit at a time, and each point of a paused dc
-    sweep of an unconnected source starts from the one before, internal device nodes included."""
-    order = [index ^ (index >> 1) for index in range(64)]
-    control = [*code_alters(order[0], run.vdd), "stop after 1", "dc vpause 0 1 1e-4", f"wrnodev {name}_{order[0]}.ns"]
-    for before, after in zip(order, order[1:]):
+
+def chained_nodesets(run, name, codes, start=32):
+    """Node voltages at each code as .nodeset lines, each code reached from the one before.
+
+    From scratch, an operating point takes about 1,400 iterations of gmin stepping, and at code 0 of
+    one mismatch sample at slow_cold neither gmin nor source stepping converges. Only the point at
+    the start code (the reset code) is found from scratch here. A paused dc sweep of an unconnected
+    source keeps its whole solution from one point to the next, internal device nodes included, so
+    each step of the walk, one bit at a time, starts from the last. ngspice rebuilds the circuit for
+    every analysis, so the AC analyses take the chain's node voltages as nodesets, from which plain
+    Newton converges in a few iterations."""
+    path = bit_walk(start, codes)
+    control = [*code_alters(start, run.vdd), "stop after 1", "dc vpause 0 1 1e-4"]
+    wanted = list(codes)
+    if wanted and wanted[0] == start:
+        control.append(f"wrnodev {name}_{wanted.pop(0)}.ns")
+    for before, after in zip(path, path[1:]):
         bit = (before ^ after).bit_length() - 1
         for level in bit_path(after >> bit & 1, run.vdd):
             control += [f"alter vb{bit} dc = {level:.6g}", "step"]
-        control.append(f"wrnodev {name}_{after}.ns")
-    circuit = [*core(run.vdd, code=order[0], rsrc=source_resistance()), "vpause pause 0 0", "rpause pause 0 1meg"]
+        if wanted and after == wanted[0]:
+            control.append(f"wrnodev {name}_{wanted.pop(0)}.ns")
+    circuit = [*core(run.vdd, code=start, rsrc=source_resistance()), "vpause pause 0 0", "rpause pause 0 1meg"]
     for stale in run.folder.glob(f"{name}_*.ns"):
         stale.unlink()
     run.simulate(name, circuit, control)
@@ -101,20 +124,3 @@ def chained_operating_points(run, name, codes):
             raise BenchError(f"{path} holds no node voltage")
         nodesets[code] = lines
     return nodesets
-
-
-def sweep_chained(run, name, codes, points_per_decade=100):
-    """The same as sweep, with each code's operating point started from the chain's solution.
-
-    Each code has its own deck, since nodesets are read with the netlist, and each converges by
-    plain Newton in a few iterations."""
-    nodesets = chained_operating_points(run, f"{name}_chain", codes)
-    responses = {}
-    for code in codes:
-        circuit = [line for line in core(run.vdd, code=code, rsrc=source_resistance()) if not line.startswith(".nodeset")]
-        deck = f"{name}_{code}"
-        run.simulate(deck, [*circuit, *nodesets[code]], [f"ac dec {points_per_decade} 8k 200k", f"write {deck}.raw v(out) {TAP}"])
-        plot = rawfile.last(run.folder / f"{deck}.raw", "AC")
-        responses[code] = (plot["frequency"].real, plot["v(out)"], plot[TAP])
-    return responses
-
