@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from diptune_meas import rawfile, tuning
-from diptune_meas.bench import BenchError, Run, core, figure
+from diptune_meas.bench import BenchError, Run, core, cost_figures, figure
 
 TARGET = 38.0e3
 QUIET = 40e-6
@@ -171,3 +171,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, KeyError) as error:
         print(f"overload bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    cost_figures()
