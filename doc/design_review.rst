@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, by hand calculation and short numerical models of the biquad, the R string and the relay loop. A second pass over the same plan followed. Each row below is a failing case that the review showed, with the fix that the design carries and the test or run that now covers it. Rows R1 to R10 come from the first pass and rows S1 to S3 from the second. Rows R11 to R19 come from a third pass, made after the first whole circuit had run on transistors, over its waveforms, netlists and figures. The status column says what the current build runs.
+The architecture was reviewed before any circuit was drawn, by hand calculation and short numerical models of the biquad, the R string and the relay loop. A second pass over the same plan followed. Each row below is a failing case that the review showed, with the fix that the design carries and the test or run that now covers it. Rows R1 to R10 come from the first pass and rows S1 to S3 from the second. Rows R11 to R19 come from a third pass, made after the first whole circuit had run on transistors, over its waveforms, netlists and figures. Rows R20 to R24 come from a fourth pass over the plan for the work beyond the specification (overload recovery, the logic's stopped clock and the drawn OTA core), which hunted failures between those parts, at limits, at mode changes and under errors. The status column says what the current build runs.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,28 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - serious
      - No run is retried. Every transient but the full calibration stays under about 1 ms and stops once its figure is known, and the full calibration at slow_cold and fast_hot is left to a make target.
      - CI's wall time is given in the README.
+   * - R20
+     - A clamp on the integrators that conducts beyond the normal swing cannot both stop the overload cycle at slow_cold and leave the gain alone at fast_hot. To break the cycle it must carry about 1 uA at 0.4 V from VCM, while the gain row's margin at fast_hot allows about 17 nA at 0.21 V. A weak-inversion device spans that ratio over about 1.6 decades of current in 0.19 V, but the corners move its threshold by 0.1 V, and long sg13_lv NMOS leak about 15 nA per square at 70 C.
+     - serious
+     - The clamp is dropped. A detector with a designed threshold takes its place: two comparators on OUT against taps at 17/24 and 5/24 of an rppd string across the supply, 0.25 of the supply either side of mid, so it never acts below 0.27 V from mid, above the 0.24 V that 20 mV of input gives at 21.5 dB, and it acts below the onset of about 0.34 V at OUT that the first-harmonic analysis gives at slow_cold (datasheet, Overload).
+     - own rows overload_recovery and overload_residue at every corner; gain, bandwidth, hd3 and hd3_mismatch with the detector on OUT; `make overload-sweep` (20 to 450 mV at 38 kHz and at the cycle's own frequency, and steps of 0.45 V) recorded in the Overload sweep record.
+   * - R21
+     - Using the power-up hold as the overload action would throw away the servos' correction: hold returns both servo outputs to mid, so after a burst in a sample with a large offset OUT's DC would move by about 20 mV and node A's by up to 40 mV, for milliseconds. A run with nominal devices, whose offsets are near 0.1 mV, cannot show it.
+     - serious
+     - The detector has its own action: a one-shot joins node A and OUT to VCM through the hold switches for about 20 us, and a second timer parks both servos' output currents on mid until about 200 us after the last crossing, so their integrators keep their charge. Hold stays for reset alone.
+     - own rows overload_recovery_mismatch and overload_residue_mismatch: 4 mismatch samples at slow_cold, each judged against OUT's DC before the burst.
+   * - R22
+     - A gated clock whose enable is hold, a running calibration, the ring-down wait and the start pulse drops a calibration asked for during hold, because idle takes the pending start one clock after hold falls, when none of those terms is high. The code would stay at 32.
+     - serious
+     - The clock gate's enable also holds while a start is pending.
+     - logic bench cases held_10, held_97 and held_99 (cal_en during hold starts on the cycle after hold falls), idle_long (cal_en long after the gate closed), reset_closed and second, at every corner of the model; planted fault gate_without_start_pending, caught by the logic bench; osc and calib benches, which raise cal_en during hold.
+   * - R23
+     - Under d_cosim a verilated model sees no reset edge when rst_n is low from time zero, so the flip-flops reset only on clock edges during reset. With the gate's enable low through reset the gated flip-flops would start unreset, and hold would end at once, the case that gave -24.9% on the power-up row at slow_cold.
+     - serious
+     - The enable also holds while rst_n is low.
+     - logic bench case power_up (rst_n low from time zero with no edge); the reset test checks every register and the gate's enable through reset; osc and osc_powerup print the time from rst_n to the fall of hold (99.5 us at every corner) and the code before cal_en (32).
+   * - R24
+     - Drawing the OTA core redraws every mismatch sample, since the kit draws mismatch per instance in netlist order. f0 at code 63 at slow_cold has its worst of 8 samples at 43.33 kHz against 43, so a fresh set misses with a probability of about one in four. A layout slip that only breaks the matching is seen neither by LVS nor by the Gm phase row.
+     - serious
+     - f0 at code 63 at slow_cold is recentred to 45.5 kHz or more before the core is drawn, with a run of 32 samples recorded, and the planted layout fault is one that a row or LVS sees.
+     - not covered yet: it belongs to the drawing of the OTA core, which comes next.

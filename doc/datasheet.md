@@ -26,7 +26,7 @@ In normal mode OTA1 integrates the difference between OUT and VCM onto node A, w
 
     w0 = Gm / sqrt(C1 C2)      H0 = Gm Rt / (Gm R1 + 1 + Go Rt + Gm^2 Rs Rt)      Q = H0 sqrt(C2/C1)
 
-where Rt = R1 + R2, Go is the OTAs' output conductance referred to OUT and Rs the source resistance at inp. OTA1's output current returns through C1 into the source, which is the Gm^2 Rs term. At 1 kOhm it costs 0.41 dB of gain at typ against a 50 ohm source (20.14 against 20.55 dB, rows gain and gain_low_source of the sign-off run of commit 005735e), and a source above 1 kOhm is not supported. In calibration C1 is switched off inp, so Rs does not enter the oscillator's Q_osc = w0 C2 Rt.
+where Rt = R1 + R2, Go is the OTAs' output conductance referred to OUT and Rs the source resistance at inp. OTA1's output current returns through C1 into the source, which is the Gm^2 Rs term. At 1 kOhm it costs 0.41 dB of gain at typ against a 50 ohm source (20.14 against 20.55 dB, rows gain and gain_low_source of the sign-off run of commit 132c43f), and a source above 1 kOhm is not supported. In calibration C1 is switched off inp, so Rs does not enter the oscillator's Q_osc = w0 C2 Rt.
 
 The R string is a compensated divider. R2 is a distributed RC line at 38 kHz, and two cmim capacitors across it bring the tap within 3 mrad of OUT at the typical corner.
 
@@ -35,6 +35,16 @@ The R string is a compensated divider. R2 is a distributed RC line at 38 kHz, an
 OUT's DC would otherwise be VCM plus OTA1's input offset, and node A's DC VCM plus OTA2's, because each OTA integrates onto its node. Two slow servos hold both on mid, a divider tap at 0.46 of the supply, which is the centre of the OTAs' window at the lowest supply. Servo 1 compares OUT with mid and drives OTA1's reference input through an 11 MOhm, 18 pF low-pass, which also keeps the filter's signal off that input. Servo 2 compares node A with mid and moves the input of the VCM amplifier through a second 11 MOhm low-pass with 4.5 pF, which shifts VCM and so the damping tap and the relay ladder. Each servo integrates about 15 nS onto 2 pF and its loop crosses unity near 110 Hz with about 89 degrees of phase margin, so the gain at 38 kHz is not changed.
 
 The servos' capacitors are each split between vdd and vss in mid's ratio, 0.46 to 0.54, so their nodes rise with the supply at power-up as mid does.
+
+### Overload
+
+A carrier strong enough to drive OUT and node A beyond the OTAs' output window makes their output current lag its input, and in a loop of two integrators a lag of φ in each OTA removes 2φ of damping. With G(V) and φ(V) the magnitude and lag of one OTA's fundamental output current when its input and its output both swing by V in quadrature, as in the filter, a swing of V at OUT sustains itself once
+
+    sin 2φ(V) ≥ (w C1 / G(V)) (k + Gt / G(V)),      k = R1 / (R1 + R2),   Gt = 1 / (R1 + R2) + 2 Go
+
+The right-hand side is the filter's 1/Q in small signal (0.082 at slow_cold). At slow_cold (code 47) the lag is 20 mrad at 0.30 V and 38 mrad at 0.35 V, so the condition holds from about 0.34 V at OUT, and from there the filter jumps to a rail-to-rail cycle near 35.9 kHz. At typ (code 29) and fast_hot (code 16) the lag stays below 11 mrad up to 0.5 V, and the filter has no second state. The lags come from block simulations of one OTA with the ota bench's circuit, run outside the benches.
+
+An overload detector keeps OUT below that onset. Two comparators compare OUT with the taps at 17/24 and 5/24 of an rppd string across the supply, 0.25 of the supply either side of mid (0.27 V at 1.08 V, 0.30 V at 1.2 V), so the threshold is a resistor ratio and stays above the 0.24 V that 20 mV of input gives at 21.5 dB. Either crossing fires a one-shot that joins node A and OUT to VCM through the hold switches for about 20 us, and parks both servos' output currents on mid until about 200 us after the last crossing, so that the offset they null is kept. The join lasts 20 us rather than a few, because the charge of A and OUT and the input's current through C1 pull VCM away, and a shorter join released the filter before VCM had returned. The detector is off while osc_en or hold is high: in calibration C1 is off the input, and through hold the integrators are held already. It draws about 0.2 uA. Every burst of `make overload-sweep` (20 to 450 mV peak at 38 kHz and at the cycle's own frequency, and steps of ±0.45 V) recovers within 1 mV at the three corners (Overload sweep record, commit 2a94071).
 
 ## Power-up and reset
 
@@ -46,7 +56,7 @@ A rising edge on `cal_en` starts a calibration. The logic sets the oscillation m
 
 The comparator takes its threshold from OUT itself. A follower on OUT drives one input directly and the other through two RC sections (8 MOhm and 5 pF each), so the threshold is OUT's own DC and the follower's offset is common to both inputs. OUT sees only the follower's gate, which is biased in both modes. From rest the low-pass needs about 1 ms to settle (ss, 0 C, wcs passives), longer than the power-up hold, so two small switches join its three nodes while hold is high, and the reference starts at the follower's level when the filter is released. The comparator has about 4.5 mV of hysteresis, so noise at a crossing cannot give a burst of edges, and the logic counts edges only after its two-flop synchroniser.
 
-For each bit from b5 down, the logic discards 2 comparator periods and counts clock cycles over the next 8. A count above the target means the filter is slow, so the bit is kept. After b0 the logic compares the counts of the two codes that bracket the target, latches the nearer, and restores normal mode. `cal_done` rises 0.5 ms later, when the ring-down of the restore is below 1 mV.
+For each bit from b5 down, the logic discards 2 comparator periods and counts clock cycles over the next 8. A count above the target means the filter is slow, so the bit is kept. After b0 the logic compares the counts of the two codes that bracket the target, latches the nearer, and restores normal mode. `cal_done` rises 2.375 target counts later (500 us at 38.0 kHz, 729 us at 26.1 kHz), when the ring-down of the restore is below 1 mV. The wait follows the target because the ring-down's time constant, 2Q/w0, grows with the period.
 
 ### Target pin
 
@@ -68,18 +78,19 @@ The first 150-cycle silence repeats the kick.
 
 `diptune_cal` is synthesisable SystemVerilog, synchronous to `clk` with an asynchronous reset. `comp_out` and `cal_en` pass two-flop synchronisers. The search, the final bracket, the watchdog and the time-out are described under Calibration, and every output leaves a flip-flop.
 
+The clock of the search, the counters and the timers passes the kit's integrated clock-gating cell (sg13g2_lgcp_1). Its enable is high while `rst_n` is low, during hold, while a start is pending, in any state but idle (the ring-down wait included) and on the start pulse of a rising `cal_en`. Only the three flip-flops of the `cal_en` synchroniser and the cell's own latch see the free clock, so 110 of the 113 flip-flops stop in normal mode. The enable holds through reset because a verilated model under d_cosim sees no reset edge when `rst_n` is low from time zero, so the gated flip-flops reset only on clock edges, and it holds while a start is pending because a calibration asked for during hold starts on the cycle after hold falls. The comparator's synchroniser runs on the gated clock, because the gate is closed only in idle, where `comp_en` holds `comp_out` low, and the four kick cycles flush it before the first edge is counted.
+
 | figure | value | source |
 |---|---|---|
-| flip-flops | 113 | routed netlist |
-| die | 248 um by 248 um, 16,827 um2 of cells | flow |
-| setup slack at the slow and fast Liberty, 5% derate | 9.07 and 9.61 ns | flow bench |
-| hold slack at the slow and fast Liberty, 5% derate | 0.417 and 0.146 ns | flow bench |
+| flip-flops | 113, of which 110 behind the clock gate | routed netlist |
+| setup slack at the slow and fast Liberty, 5% derate | 8.69 and 9.45 ns | flow bench |
+| hold slack at the slow and fast Liberty, 5% derate | 0.421 and 0.146 ns | flow bench |
 | detailed-route violations | 0 | flow bench |
-| supply current at the typical Liberty, estimate | 8.9 uA (10.7 uW) | flow bench |
+| supply current in normal mode at the typical Liberty, estimate | 0.71 uA (0.85 uW) | flow bench |
 
-The implementation runs through the kit's stock OpenROAD flow (`flow/run.sh`, or `make flow`) at the 1 MHz clock, repaired at the slow and the fast corner, and is timed one corner at a time with the routed parasitics. The setup figures are those of the 10 ns bound on the wires from `cal_en` and `comp_out` to their first flip-flops. The supply current is an estimate from `report_power` at the typical Liberty (1.2 V, 25 C) with the routed parasitics, the 1 MHz clock and 0.1 toggles per cycle on every other net. The flip-flops take 60% and the clock tree 26% of it, and both run in normal mode too, because the logic has no clock gating.
+The implementation runs through the kit's stock OpenROAD flow (`flow/run.sh`, or `make flow`) at the 1 MHz clock, repaired at the slow and the fast corner, and is timed one corner at a time with the routed parasitics. CTS builds the gated clock's own tree behind the cell. The setup figures are those of the 10 ns bound on the wires from `cal_en` and `comp_out` to their first flip-flops. The supply current is an estimate from `report_power` at the typical Liberty (1.2 V, 25 C) with the routed parasitics and the activity of 2 ms of normal mode after a calibration, dumped from the logic bench and read at the ports and at the clock gate's pins. The clock tree takes about 58% of it.
 
-The logic is verified by three benches. The logic bench runs `diptune_cal` around the real-number model in Verilator, with the model's parameters of each corner, through 26 cases at each corner: calibrations over targets, f0 scales and clock phases, 0.5 LSB of DNL either way, both ends of the range, a comparator with no edge, one edge, edges that stop, a late start, the 5 ms time-out, reset in the middle of a run and `cal_en` during hold. Each case checks the latched code against the nearest code that the model's counts allow (within 2 counts, because each count window can be one cycle off and the bracket compares two of them), the time, hold and the status outputs. The reset test in Icarus starts every flip-flop and input unknown and samples every output bit at 47 points during and after reset, and fails on any unknown or wrong bit. A separate Icarus bench with an idealised comparator (`make logic-test`) covers the same sequences cycle by cycle.
+The logic is verified by three benches. The logic bench runs `diptune_cal` around the real-number model in Verilator, with the model's parameters of each corner, through 102 checks over its cases: calibrations over targets, f0 scales and clock phases, 0.5 LSB of DNL either way, both ends of the range, a comparator with no edge, one edge, edges that stop, a late start, the 5 ms time-out, reset in the middle of a run, `cal_en` during hold (a start on the cycle after hold falls), `cal_en` long after the clock gate closed, a reset while the gate is closed, rst_n low from time zero with no edge, a second calibration after the first, and the ring-down wait at targets 180, 307 and 460. Each case checks the latched code against the nearest code that the model's counts allow (within 2 counts, because each count window can be one cycle off and the bracket compares two of them), the time, hold and the status outputs. The reset test in Icarus starts every flip-flop and input unknown and samples every output bit, every register and the clock gate's enable during and after reset (2328 bits), and fails on any unknown or wrong bit. A separate Icarus bench with an idealised comparator (`make logic-test`) covers the same sequences cycle by cycle.
 
 ## Real-number model
 
@@ -125,31 +136,31 @@ The model agrees with the whole filter on transistors within 0.32% at the three 
 
 ## Characteristics
 
-The figures below come from the sign-off run that CI made of commit 005735e (`signoff run signoff/diptune.toml` on a clean clone), with no mismatch unless a row says so. The source column says where each comes from: the transistor circuit with the blocks' schematic netlists and the tail-DAC array extracted from its layout in both OTAs (transistors), or the real-number model with the parameters that the same run simulated at that corner (model). The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF. The limit column gives the specification's limit, or the project's own where the specification has none.
+The figures below come from the sign-off run that CI made of commit 132c43f (`signoff run signoff/diptune.toml` on a clean clone), with no mismatch unless a row says so. The source column says where each comes from: the transistor circuit with the blocks' schematic netlists and the tail-DAC array extracted from its layout in both OTAs (transistors), or the real-number model with the parameters that the same run simulated at that corner (model). The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF. The limit column gives the specification's limit, or the project's own where the specification has none.
 
 | parameter | limit | typ | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|---|
-| centre frequency after calibration, worst of 89 | within 3% | -1.17 | -1.15 | +1.57 | % | model |
+| centre frequency after calibration, worst of 89 | within 3% | -1.40 | -1.15 | -1.57 | % | model |
 | enable to latched code, longest of 89 | 5 or less | 1.96 | 2.04 | 1.88 | ms | model |
 | model f0 against transistors, code 0 | within 1.5% | -0.01 | +0.16 | -0.13 | % | model, transistors |
-| model f0 against transistors, code 32 | within 1.5% | +0.17 | +0.32 | +0.03 | % | model, transistors |
-| model f0 against transistors, code 63 | within 1.5% | +0.15 | +0.19 | +0.17 | % | model, transistors |
+| model f0 against transistors, code 32 | within 1.5% | +0.17 | +0.32 | +0.04 | % | model, transistors |
+| model f0 against transistors, code 63 | within 1.5% | +0.16 | +0.19 | +0.17 | % | model, transistors |
 | calibrated f0 error, full calibration | within 3% | see below | | | | transistors |
 | f0 at code 0 | 34 or less | 20.7 | 16.5 | 26.0 | kHz | transistors |
 | f0 at code 63 | 43 or more | 56.8 | 44.5 | 72.1 | kHz | transistors |
 | code nearest 38.0 kHz | | 29 | 47 | 16 | | transistors |
-| f0 at that code | | 38.03 | 37.88 | 38.38 | kHz | transistors |
+| f0 at that code | | 38.02 | 37.87 | 38.36 | kHz | transistors |
 | peak gain | | 20.14 | 19.89 | 20.21 | dB | transistors |
-| gain at 38.0 kHz | 18.5 to 21.5 | 20.14 | 19.87 | 20.03 | dB | transistors |
-| gain at 38.0 kHz from a 50 ohm source | 18.5 to 21.5 | 20.55 | 20.31 | 20.39 | dB | transistors |
-| -3 dB bandwidth | 2.8 to 5.2 | 3.71 | 3.82 | 3.70 | kHz | transistors |
-| HD3 at 20 mV peak in | -32 or less | -69.1 | -50.0 | -63.0 | dBc | transistors |
+| gain at 38.0 kHz | 18.5 to 21.5 | 20.14 | 19.87 | 20.04 | dB | transistors |
+| gain at 38.0 kHz from a 50 ohm source | 18.5 to 21.5 | 20.55 | 20.31 | 20.40 | dB | transistors |
+| -3 dB bandwidth | 2.8 to 5.2 | 3.71 | 3.82 | 3.69 | kHz | transistors |
+| HD3 at 20 mV peak in | -32 or less | -69.1 | -49.9 | -63.0 | dBc | transistors |
 | OUT peak at 20 mV in | | 208 | 197 | 211 | mV | transistors |
-| oscillation against AC f0 at code 32 | within 1.5% | -0.17 | -0.04 | -0.29 | % | transistors |
+| oscillation against AC f0 at code 32 | within 1.5% | -0.17 | -0.05 | -0.30 | % | transistors |
 | the same, first window after power-up | within 1.5% | -0.09 | +0.07 | -0.21 | % | transistors |
-| oscillation amplitude at code 32 | 60 to 120 | 64.3 | 82.5 | 66.1 | mV | transistors |
-| enable to end of first count window | 1000 or less | 533 | 648 | 445 | us | transistors |
-| ring-down by 40 dB after a restore | 1000 or less | 473 | 568 | 271 | us | transistors |
+| oscillation amplitude at code 32 | 60 to 120 | 64.3 | 82.5 | 66.0 | mV | transistors |
+| enable to end of first count window | 1000 or less | 533 | 648 | 446 | us | transistors |
+| ring-down by 40 dB after a restore | 1000 or less | 473 | 569 | 271 | us | transistors |
 | OTA Gm at codes 0, 26 and 63 | | 2.62, 4.60, 7.20 | 2.39, 4.16, 6.43 | 2.83, 4.99, 7.89 | uS | transistors |
 | OTA Gm phase at 38 kHz, code 26 | within 2 | -0.01 | -0.03 | -0.26 | mrad | transistors |
 | OTA output resistance | 120 or more | 618 | 489 | 593 | MOhm | transistors |
@@ -164,14 +175,17 @@ The figures below come from the sign-off run that CI made of commit 005735e (`si
 | VCM | | 0.552 | 0.496 | 0.607 | V | transistors |
 | VCM against 0.46 of the supply | within 10 | -0.31 | -0.39 | -0.23 | mV | transistors |
 | VCM output impedance at 38 kHz | | 15.9 | 15.3 | 18.0 | kOhm | transistors |
-| supply current, normal mode, analog | 28 or less | 17.29 | | | uA | transistors |
-| supply current of the logic, estimate | | 8.9 | | | uA | flow's power report |
+| supply current, normal mode, analog | 28 or less | 17.49 | | | uA | transistors |
+| supply current of the logic in normal mode, estimate | | 0.71 | | | uA | flow's power report |
+| supply current in normal mode, analog and logic | 28 or less | 18.20 | | | uA | transistors, flow's power report |
+| recovery within 1 mV after a 0.45 V burst | 1000 or less | 204 | 21 | 206 | us | transistors |
+| OUT against its DC before the burst, after recovery | within 1 | -0.64 | -0.62 | -0.53 | mV | transistors |
 
-With device mismatch (ac bench, 8 samples at each corner, of which the gain and bandwidth rows judge those at typ) the gain stays within 19.76 to 20.23 dB and the bandwidth within 3.58 to 3.85 kHz, f0 at code 63 is 43.33 kHz or more at slow_cold and f0 at code 0 26.67 kHz or less at fast_hot. The OTA's input offset (a sigma of 13 to 15 mV, see the design failures) is removed by the servos: at slow_cold, OUT's DC lies within 3.7 mV of mid and node A's within 4.0 mV at three sigma of 8 samples (offset bench), and HD3 stays between -55.7 and -47.6 dBc in 8 samples. The oscillation against the AC f0 lies between -0.40% and -0.22% in 4 samples at typ, and f0 rises with every code in 8 samples at typ (smallest step 480 Hz).
+With device mismatch (ac bench, 8 samples at each corner, of which the gain and bandwidth rows judge those at typ) the gain stays within 19.77 to 20.23 dB and the bandwidth within 3.58 to 3.85 kHz, f0 at code 63 is 43.32 kHz or more at slow_cold and f0 at code 0 26.66 kHz or less at fast_hot. The OTA's input offset (a sigma of 13 to 15 mV, see the design failures) is removed by the servos: at slow_cold, OUT's DC lies within 3.7 mV of mid and node A's within 4.0 mV at three sigma of 8 samples (offset bench), and HD3 stays between -55.6 and -47.5 dBc in 8 samples. The oscillation against the AC f0 lies between -0.41% and -0.22% in 4 samples at typ, the overload bench's 4 samples at slow_cold recover within 110 to 369 us to within 0.68 mV of their DC before the burst, and f0 rises with every code in 8 samples at typ (smallest step 480 Hz).
 
 ### Full calibrations on transistors
 
-`make calibrate` runs the whole circuit on transistors, with the logic in d_cosim, through a full calibration at each corner (target 211, 1 kOhm source, a 20 mV tone at 40 kHz on the source while the filter oscillates). Its record (Full calibrations on transistors) comes from a run on commit 2e61511, whose circuit and logic are those of 92b7712, before the comparator's precharge switches, which act only while hold is high. Beside it stands the model's calibration at scale 1 with no DNL from the sign-off run, with `cal_en` 20 us after the reset in the transistor runs and 5 cycles after it in the model's.
+`make calibrate` runs the whole circuit on transistors, with the logic in d_cosim, through a full calibration at each corner (target 211, 1 kOhm source, a 20 mV tone at 40 kHz on the source while the filter oscillates). Its record (Full calibrations on transistors) comes from a run on commit 2e61511, whose circuit and logic are those of 92b7712, before the comparator's precharge switches, the overload detector and the clock gate. A run on the final circuit did not run through (the calibration at slow_cold stopped with 'timestep too small', and the others passed the bench's time limit beside CI), so the transistor columns below are from 2e61511. The sign-off run of commit 132c43f gives at typ code 29, +0.044%, 1.938 ms to the latched code and 0.58 mV of ringing at cal_done. Beside it stands the model's calibration at scale 1 with no DNL from the sign-off run, with `cal_en` 20 us after the reset in the transistor runs and 5 cycles after it in the model's.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -184,7 +198,7 @@ With device mismatch (ac bench, 8 samples at each corner, of which the gain and 
 | model f0 at that code against 38.0 kHz | +0.24% | -0.04% | -1.22% |
 | enable to latched code, model | 1.944 ms | 2.008 ms | 1.848 ms |
 
-The model latches the transistors' code at typ and slow_cold. At fast_hot 38.0 kHz lies near the middle of the step between codes 15 and 16 (about 2%), where one count of the 8-period window decides, and the model takes the lower code. The sign-off run's own calibration on transistors at typ gives the same as the record: code 29, +0.075%, 1.938 ms.
+The model latches the transistors' code at typ and slow_cold. At fast_hot 38.0 kHz lies near the middle of the step between codes 15 and 16 (about 2%), where one count of the 8-period window decides, and the model takes the lower code. 
 
 The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw files of the ac bench and of `make calibrate` at typ.
 
@@ -196,17 +210,15 @@ The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw
 
 Each OTA's tail is an NMOS unit array (`dac_array`): 4 diode-connected reference units take idac, 32 base units are always on, and bits d5 to d0 switch 32, 16, 8, 4, 2 and 1 units, so the tail carries (32 + code) units. Every unit is 0.6 um by 34 um, so that the current mismatch of one unit stays near 1.5%. The layout is drawn by a Magic Tcl script (layout/dac_array.tcl) and built into GDS by `make`: 99 identical units on one pitch and in one orientation, in 33 rows of 3 columns, with every group placed in pairs mirrored through the array's centre (d0 takes the centre), a full ring of dummy units with their gates on vss, and one Metal3 track for each net over every unit. The schematic carries the same dummies, so LVS compares 175 devices.
 
-In the sign-off run of `signoff run signoff/dac_array.toml` in CI (commit 005735e) DRC finds no violation, LVS matches 175 devices and 9 ports, the extraction adds 1851 fF of wiring capacitance, and the array bench on the extracted netlist gives a worst DNL of 0.174 LSB in 8 mismatch samples at typ (limit 0.5 LSB), with an LSB of 19.0 to 19.3 nA. The array covers 10,722 um2. The project's own kit-rule script (scripts/kit_rules.py, run by `make test`) puts the farthest N+ region 17.9 um from a substrate tie (rule LU.b: 20 um) and no violation of the wide-metal spacing rules: M1.e and M3.e find no neighbour within their spacing of a wide line, and the array has no Metal2, Metal4 or Metal5 line wide enough for their rules, nor any line wider than 10 um. The diptune configuration simulates this extracted array in both OTAs.
+In the sign-off run of `signoff run signoff/dac_array.toml` in CI (commit 132c43f) DRC finds no violation, LVS matches 175 devices and 9 ports, the extraction adds 1851 fF of wiring capacitance, and the array bench on the extracted netlist gives a worst DNL of 0.174 LSB in 8 mismatch samples at typ (limit 0.5 LSB), with an LSB of 19.0 to 19.3 nA. The array covers 10,722 um2. The project's own kit-rule script (scripts/kit_rules.py, run by `make test`) puts the farthest N+ region 17.9 um from a substrate tie (rule LU.b: 20 um) and no violation of the wide-metal spacing rules: M1.e and M3.e find no neighbour within their spacing of a wide line, and the array has no Metal2, Metal4 or Metal5 line wide enough for their rules, nor any line wider than 10 um. The diptune configuration simulates this extracted array in both OTAs.
 
 ![Tail-DAC unit array, drawn by layout/dac_array.tcl (make layout-plot)](dac_array.png)
 
 ## Supply current
 
-The analog circuit takes 17.29 uA in normal mode at typ (idd bench in the sign-off run), of which the two OTAs take 14.8 uA (7.38 uA each, ota bench). The bias block, the VCM amplifier and its divider (1.32 uA, vcm bench), the two servos (0.1 uA each) and the reference branch take the rest. The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply. The flow's power report puts it at 8.9 uA at the typical Liberty and 1 MHz, an estimate, so the whole IP takes about 26.2 uA against the specification's 28 uA.
+The analog circuit takes 17.49 uA in normal mode at typ (idd bench in the sign-off run), of which the two OTAs take 14.8 uA (7.38 uA each, ota bench). The bias block, the VCM amplifier and its divider (1.32 uA, vcm bench), the two servos (0.1 uA each), the overload detector (about 0.2 uA) and the reference branch take the rest. The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply. With its clock gated, the flow's power report puts it at 0.71 uA in normal mode at the typical Liberty, an estimate, so the whole IP takes 18.20 uA against the specification's 28 uA (own row normal_total_current, flow bench).
 
 ## Limitations
 
 - **Damping tap phase.** The compensated R string holds the tap within 2.8 mrad of OUT at typ only (+35.5 mrad at slow_cold, -45.9 mrad at fast_hot), because the compensating cmim and the rppd's own capacitance take independent corners. The gain, bandwidth and oscillation rows, which it feeds, are met at every corner. The row stays open as out of reach.
-- **Large-signal limit cycle after an overload.** At the slow corner the filter has a rail-to-rail limit cycle near 23.5 kHz besides its stable operating point. The hold through reset keeps the supply ramp from starting it, but an input overload does start it in normal mode: in exploratory runs at slow_cold (a 200 us burst at 38 kHz on the 1 kOhm source, a script outside the benches on the netlists of commit 737037a, one run each) a 30 mV burst rang down, while bursts of 45 mV and more left OUT swinging from 0.04 to 0.97 V with no decay up to 1 ms after the burst had ended, the end of the run. No run tried to stop it; a reset holds both integrators at VCM, from where the filter starts as at power-up. At typ and fast_hot a 100 mV burst rang down. Keep the input within the linear range (20 mV peak) at the slow corner, or reset the IP after an overload. No fix was tried (design failures, Open).
-- **Logic current.** The clock runs the calibration logic's 113 flip-flops in normal mode too, which takes about a third of the IP's estimated current. The logic has no clock gating.
 - **Calibration error.** The worst model calibration at fast_hot lies at +1.57%, within the specification's 3% and just beyond its stretch bound of 1.5%, because one code step there is about 2% of f0.

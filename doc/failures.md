@@ -10,6 +10,10 @@ Each entry gives what failed, its cause and the fix.
 
 **Every count window one cycle short.** The window counter was cleared to 0 on the start edge. It now starts at 1.
 
+**Clock gate model under vlnggen.** `ngspice vlnggen -Wno-SPECIFYIGN` stopped with "invalid option -- 'W'", because ngspice read Verilator's option as its own; the Verilator options now follow `--`. Verilator under vlnggen then stopped on TIMESCALEMOD, because the kit's cell models carry a timescale and the RTL did not; both RTL files now carry one.
+
+**Testbench race at the fall of hold.** A loop that ended on the same falling clock edge as the monitor that recorded hold's fall read the old value, and the cycle counter did not restart on a reset pulse with no clock edge in it. The bench now waits a fixed number of cycles and restarts its counters on the fall of rst_n. A declaration initialiser with a cast (`real wait_us = RINGDOWN_PER_COUNT * int'(target)`) also stopped Verilator 5.046 with an internal error, and the cast was dropped.
+
 ## Benches
 
 **Gain 0.4 dB low at typ from a missed code.** The ac bench guessed the code nearest 38.0 kHz from a straight line through codes 0 and 63 and compared only the guess and its two neighbours. Gm bows with the code, so at typ it compared codes 30 to 32 and took code 30 (38.61 kHz), whose gain at 38.0 kHz lies 0.39 dB below the peak, while code 29 (38.07 kHz) was nearer. This was most of the shift between the typical figure and the mismatch samples in the design review. The search now widens one code at a time until two codes bracket 38.0 kHz, which moved the typical gain from 19.15 to 19.52 dB on the first build (`signoff sim signoff/diptune.toml ac --corner typ`).
@@ -108,6 +112,28 @@ The fix keeps the filter out of the large-signal state rather than changing its 
 
 **Calibration right after power-up at the slow, cold, high-supply crossing.** With the hold in place, the osc_powerup bench was run again at the two crossings with ss transistors where the limit cycle had appeared (`signoff sim tests/cases/crossings.toml osc_powerup --corner CORNER`, commit 9062665, one run each). At ss, 1.08 V, 0 C with bcs passives it gave -0.41%. At ss, 1.32 V, 0 C with wcs passives the calibration that started when hold fell got one comparator edge and then none, and the watchdog ended it with cal_fault at 408 us. It was first put down to OUT drifting towards mid while the servos settle. The bench's deck run again with the comparator's nodes saved (ngspice outside the bench, commit c298e2b) showed the cause in the comparator instead: its reference low-pass, two sections of 8 MOhm rhigh and 5 pF, starts from 0 V at power-up, and when hold fell at 105 us the reference stood at 0.09 V against 0.29 V at the follower; it was still at 0.32 V, below the follower's level, at 1.2 ms. The comparator alone from rest at that corner (a deck outside the benches, not kept) put the reference at 0.18 V after 200 us and within 1 mV of the follower only near 1 ms. The cell's note had assumed that the follower, biased in normal mode, keeps the reference settled, which holds for every calibration but one asked for at power-up. Two 0.3/0.13 NMOS switches in the comparator now join the follower's output, the middle node and the reference while hold is high, so the reference starts at the follower's level when the filter is released. The same deck then counted edges every 31.1 us from 120 us on and decided the first window at 622 us. `make crossings` on commit 737037a gives -0.12% at that crossing and -0.21%, -0.23% and -0.04% at the other three, and the bench at typ gives -0.09% (`signoff sim signoff/diptune.toml osc_powerup --corner typ`).
 
+## Overload
+
+**Limit cycle after an overload at slow_cold.** The rail-to-rail cycle of the slow corner can also be started in normal mode by the input. In exploratory runs of the analog core (a 200 us burst at 38 kHz on the 1 kOhm source, then silence, code 47 at slow_cold, code 29 at typ and code 16 at fast_hot; a script outside the benches on the netlists of commit 737037a, one run each, not kept), a burst of 30 mV peak at slow_cold had rung down to under 10 mV peak to peak 400 us after it ended, while bursts of 45, 60, 100 and 400 mV left OUT swinging from 0.04 to 0.97 V a millisecond after the burst had ended. At typ and fast_hot a 100 mV burst had rung down the same way. The specification's linear range is 20 mV at the input, and an AGC ahead of the filter is later work, but a strong first burst before the AGC acts would leave the filter oscillating until the next reset. Holding the filter through the power-up hold was set aside, because hold returns both servos to mid and throws away the offset they null. The overload bench reproduced it on the circuit of commit 9e96bec (code 47 at slow_cold, a 0.45 V burst of 300 us at 35.9 kHz): OUT still swung from 0.04 to 0.97 V 1 ms after the burst (recovery_mv -218). A first-harmonic analysis of one OTA's lag puts the onset at about 0.34 V at OUT at slow_cold and finds none at typ and fast_hot (datasheet, Overload). The overload detector (overload_detector) now joins node A and OUT to VCM for about 20 us when OUT leaves a window of 0.25 of the supply about mid, and freezes both servos meanwhile. Every burst of the overload sweep recovers at the three corners (Overload sweep record, commit 2a94071).
+
+**Detector held on at the operating point.** A level-sensitive pulse stretcher had a second DC solution with its output high, OUT and VCM at 0.04 V and the servos at 0 V. The trigger is now AC-coupled, and every idle node of the one-shot rests at vss, so the output is low at every DC point.
+
+**First detection ended the run.** A five-transistor comparator's output cannot fall below its tail node (about 0.5 V), so the gate behind it sat half on, and the first detection stopped with 'timestep too small'. Each comparator now has a second gain stage.
+
+**Operating point lost at code 47 and 49 at slow_cold.** A current-starved delay in the one-shot, and idle levels held at vdd by nanoampere sources with the coupling node drained by a current sink, left gmin stepping without a solution. The coupling node now drains through rhigh and every idle node rests at vss.
+
+**Join of 5 us released the filter off rest.** The charge of node A and OUT and the input's current through C1 pulled VCM to 0.74 V during a 5 us join, and the filter was let go before VCM returned. The join lasts about 20 us.
+
+**Servos drifted between joins.** With the servos frozen only while A and OUT were joined, they integrated 1 to 3 mV of the burst between joins. A second timer holds them frozen until about 200 us after the last crossing. OUT's residue after a burst is still -0.5 to -0.8 mV against the 1 mV row (overload bench), from the servos' integration of the burst's first swing before the detector first fires.
+
+**Servo range cut by an NMOS switch.** An NMOS-only switch between the servo's output devices and its integrator cut the output's range, and the servo bench's measure of the high level failed. The switch is a transmission gate.
+
+**Mismatch redrawn by the new devices.** With the detector's devices placed inside biquad, servo and hold_switch, every mismatch sample after them was drawn afresh, and offset sample 8 lost its operating point, where the fallback transient let the detector act (OUT at +143 mV). Every new device now sits in overload_detector, netlisted last in diptune_core, so the earlier blocks keep their draws.
+
+**No operating point at code 0 in a mismatch sample.** With the detector on OUT, mismatch sample 3 at slow_cold found no operating point at code 0, by gmin or by source stepping, while codes 32 and 63 converged (ngspice on the ac bench's deck). The search's AC sweeps and the hd3 and overload transients now take their operating points from a chain that starts at the reset code and walks one bit at a time (Mono bench, in CI time), and all 4 samples at slow_cold gave figures in the ac and overload benches, and all 8 in hd3 (commit d97e2bc).
+
+**Overload transients stopped at the detector's edges.** With the chain's operating points, overload samples 1 and 3 at slow_cold stopped with 'timestep too small' during the burst at a 50 ns step limit, the simulator fault of Simulation at the detector's comparator and one-shot edges. The overload bench holds its step to 20 ns, and all 4 samples and the nominal run then ran through (`signoff sim signoff/diptune.toml overload --corner slow_cold --samples 4`).
+
 ## CI time
 
 **Whole-circuit transients at trtol 1.** Once a deck holds an XSPICE device, ngspice lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the osc and calib transients took about a quarter more timepoints than the analog core alone would. `set xtrtol=7` restores the analog default, and the step limit that keeps comparator edges converging went from 20 to 50 ns, which had run through at typ and slow_cold in the runs that chased the 'timestep too small' stops (Simulation). On the osc deck at typ, 553 us from a settled operating point, the timepoints went from 58,813 to 31,334 and the counted oscillation from 39.680459 to 39.679069 kHz (osc_error -0.170% to -0.174%, run with ngspice outside the bench on the deck that `signoff sim signoff/diptune.toml osc --corner typ` wrote at commit 9e96bec). Of the timepoints left, 63% fall within 60 ns after a clock edge: each edge of the 1 MHz clock source is a pair of breakpoints, after which ngspice restarts from a tenth of the last step and doubles it a dozen times.
@@ -118,8 +144,8 @@ The fix keeps the filter out of the large-signal state rather than changing its 
 
 **Mono bench: 64 operating points from scratch.** Each code's AC analysis found its operating point afresh with gmin stepping, 5.8 to 6.1 CPU minutes a sample. ngspice rebuilds the circuit for every analysis, so neither `alter` nor a nodeset on the external nodes let one code start from the last (the devices' internal nodes, 2,588 of the 3,341 equations, cannot take a nodeset). A paused dc sweep keeps its whole solution from point to point, so the bench now walks the 64 codes in a Gray sequence inside one such sweep, one bit at a time, writes the node voltages at each code, and runs each code's AC in its own deck with those as nodesets, where plain Newton converges in about 4 iterations. A rising bit must cross the dac_switch's input threshold (near 0.51 vdd) in 1 mV steps, because a jump leaves Newton without a solution, while a falling bit may jump. On commit 7f744b3's circuit at typ the f0 of every code agreed with the old bench within 0.02 Hz and the smallest step of the 8 mismatch samples was the same (480.2 Hz), at 2.65 CPU minutes a sample, with gmin stepping only at the first point of each chain (`signoff sim signoff/diptune.toml mono --corner typ --samples 8`). The same chain also found the operating point at code 60 of a slow_cold mismatch sample where gmin and source stepping from scratch both failed.
 
+**Full calibration at slow_cold stopped at the 50 ns step.** In `make calibrate` on commit 06e2ee8 the calibration at slow_cold stopped at 473.6 us with 'timestep too small' at OUT, during the oscillation, the simulator fault of Simulation. Every whole-circuit transient of CI ran through with the 50 ns limit (osc and osc_powerup at three corners, osc with 4 samples at typ, calib at typ, in two sign-off runs), and the osc bench at slow_cold ran through to 648 us, but the longer calibration at slow_cold did not. It is open: the step limit must go back to 20 ns for the calibration, or the fault be found, and the record of that corner comes from the earlier run.
+
 ## Open
 
 **Tap phase over corners.** The compensated string is trimmed at typ, and its phase moves to +35.5 mrad at slow_cold and -45.9 mrad at fast_hot (ac bench), against the project's 2 mrad. A cmim compensation scales with the capacitor corner while the rppd's own capacitance does not, so no cmim trim holds over corners. Three attempts are recorded: the two-capacitor trim of the first build (+28.8 and -35.8 mrad), a study with the bodies of part of R2 tied to OUT so that the compensating capacitance is the rppd's own (plus 2.9 and minus 3.8 mrad in a deck of the string alone, not adopted because it needs R2 in an n-well driven by OUT, whose junction on OUT the kit does not model), and the retrim for 20 dB of gain in this build. The effect on the filter is about 0.004% of f0 per mrad, and the osc_error row, which the tap phase feeds, is met at every corner. At the corner crossings (`make crossings`, run of commit 737037a) the phase follows the passives' corner: +35.1 and +40.3 mrad with wcs, -45.6 and -49.3 mrad with bcs, and osc_error is met at all four (-0.33% to -0.03%). With every other part built, the row is taken as out of reach: the compensation is a cmim against the rppd's own capacitance, the two take independent corners in the kit (a 10% move of either is about 40 mrad here), and a compensation that tracks would need either R2's body on OUT, whose junction the kit does not model, or a trim per part that the architecture does not have.
-
-**Limit cycle after an overload at slow_cold.** The rail-to-rail cycle of the slow corner can also be started in normal mode by the input. In exploratory runs of the analog core (a 200 us burst at 38 kHz on the 1 kOhm source, then silence, code 47 at slow_cold, code 29 at typ and code 16 at fast_hot; a script outside the benches on the netlists of commit 737037a, one run each, not kept), a burst of 30 mV peak at slow_cold had rung down to under 10 mV peak to peak 400 us after it ended, while bursts of 45, 60, 100 and 400 mV left OUT swinging from 0.04 to 0.97 V a millisecond after the burst had ended. At typ and fast_hot a 100 mV burst had rung down the same way. The specification's linear range is 20 mV at the input, and an AGC ahead of the filter is later work, but a strong first burst before the AGC acts would leave the filter oscillating until the next reset. No fix was tried. The candidates are an overload detector on OUT that asserts hold for a short time, or a damping path that does not share OTA2's input with the integration, so that it still acts when OTA2 slews.
