@@ -142,5 +142,6 @@ ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Veril
 - `doc/calibration.md`: the latest full calibrations on transistors
 - `doc/crossings.md`: the latest run at the corner crossings
 - `doc/overload.md`: the latest overload sweep
+- `doc/tap_phase/`: the three attempts at the damping tap's phase, which the out-of-reach row names
 - `doc/design_review.rst`: the failing cases of the design reviews and what covers them
 - `doc/failures.md`: design failures met on the way, with cause and fix
