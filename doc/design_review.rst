@@ -147,3 +147,8 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
      - serious
      - f0 at code 63 at slow_cold is recentred to 45.5 kHz or more before the core is drawn, with a run of 32 samples recorded, and the planted layout fault is one that a row or LVS sees.
      - not covered yet: it belongs to the drawing of the OTA core, which comes next.
+   * - R25
+     - Dumped units returned to vdd without their 1.5 times output copies, so supply current rose 20% from code 0 to 63.
+     - minor
+     - A diode on the dump drains, with a cascoded 1.5 times copy to vss.
+     - own row idd_code_step

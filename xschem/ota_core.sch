@@ -189,14 +189,14 @@ C {lab_pin.sym} 1820 600 0 1 {name=l96 lab=vss}
 T {matches MPAIRP} 1760 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MDUMPP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 570 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 2120 570 0 1 {name=l97 lab=dumpd}
 C {lab_pin.sym} 2080 600 0 0 {name=l98 lab=logp}
 C {lab_pin.sym} 2120 630 0 1 {name=l99 lab=dump}
 C {lab_pin.sym} 2120 600 0 1 {name=l100 lab=vss}
-T {holds dump within 50 mV of tail} 2060 660 0 0 0.2 0.2 {}
+T {holds dump within 50 mV of tail, drain on a diode like the pair} 2060 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MDUMPN l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2420 570 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 2420 570 0 1 {name=l101 lab=dumpd}
 C {lab_pin.sym} 2380 600 0 0 {name=l102 lab=logn}
 C {lab_pin.sym} 2420 630 0 1 {name=l103 lab=dump}
 C {lab_pin.sym} 2420 600 0 1 {name=l104 lab=vss}
@@ -357,7 +357,10 @@ C {lab_pin.sym} 1650 1530 0 0 {name=l196 lab=vss}
 C {capa.sym} 1800 1500 0 0 {name=CW11 m=1 value=2f}
 C {lab_pin.sym} 1800 1470 0 0 {name=l197 lab=out}
 C {lab_pin.sym} 1800 1530 0 0 {name=l198 lab=vss}
-T {estimated wire loads, removed once drawn} 1900 1500 0 0 0.2 0.2 {}
+C {capa.sym} 1950 1500 0 0 {name=CW12 m=1 value=2f}
+C {lab_pin.sym} 1950 1470 0 0 {name=l235 lab=dumpd}
+C {lab_pin.sym} 1950 1530 0 0 {name=l236 lab=vss}
+T {estimated wire loads, removed once drawn} 2050 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1500 0 0 {name=CBOOSTA model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1470 0 1 {name=l199 lab=nboosta}
 C {lab_pin.sym} 2400 1530 0 1 {name=l200 lab=vss}
@@ -422,3 +425,25 @@ C {lab_pin.sym} 3880 900 0 0 {name=l232 lab=nrep}
 C {lab_pin.sym} 3920 930 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 3920 900 0 1 {name=l234 lab=vss}
 T {sinks 0.19 uA that follows the fold current, which holds Gm over corners} 3860 960 0 0 0.2 0.2 {}
+T {dump return, as the pair and its output copies} 4160 -200 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=MPDUMP l=0.75u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=8.48p ad=6.08p ps=50.12u pd=33.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4220 30 0 1 {name=l237 lab=dumpd}
+C {lab_pin.sym} 4180 0 0 0 {name=l238 lab=dumpd}
+C {lab_pin.sym} 4220 -30 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 4220 0 0 1 {name=l240 lab=vdd}
+T {MPA plus MPB, one diode for both dump drains, so no differential signal reaches it} 4160 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MPDUMP1 l=0.75u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=11.52p ad=9.12p ps=66.88u pd=50.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4520 30 0 1 {name=l241 lab=dumpd_out}
+C {lab_pin.sym} 4480 0 0 0 {name=l242 lab=dumpd}
+C {lab_pin.sym} 4520 -30 0 1 {name=l243 lab=vdd}
+C {lab_pin.sym} 4520 0 0 1 {name=l244 lab=vdd}
+T {MPA1 plus MPB1, ratio 1.5, takes what the output mirrors would} 4460 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 300 0 0 {name=MPDUMP1C l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4520 330 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 4480 300 0 0 {name=l246 lab=pcas}
+C {lab_pin.sym} 4520 270 0 1 {name=l247 lab=dumpd_out}
+C {lab_pin.sym} 4520 300 0 1 {name=l248 lab=vdd}
+T {MPA1C plus MPB1C, holds MPDUMP1's drain where the output copies have theirs} 4460 360 0 0 0.2 0.2 {}

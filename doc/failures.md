@@ -28,6 +28,8 @@ Each entry gives what failed, its cause and the fix.
 
 **Gm 14% away from proportional to the code.** The second pair left weak inversion at the high codes. The pair is now 8 um by 0.5 um. A sweep of Gm over the code outside the benches (not kept) put its bow at 9% per unit from code 0 to 63, and the mono bench finds f0 monotonic in the code.
 
+**Supply current stepped with the code.** The dump devices returned the switched-off units straight to vdd, while each unit in the tail also draws 1.5 times its current again through the output copies MPA1 and MPB1, so the supply rose by 1.5 units per unit turned on in each OTA: +3.37 uA (+19.8%) from code 0 to 63 at typ, +19.9% at slow_cold and +19.5% at fast_hot (idd_step bench, commit a6411dc). The dump drains now meet one PMOS diode as wide as MPA and MPB together, and its 1.5 times copy, cascoded as MPA1C, sinks to vss. The step fell to -0.41%, -0.51% and -0.31%, and the supply at code 0 rose by 3.46 uA at typ. f0, gain, bandwidth and the tap phase kept their shown digits at the three corners (ac bench). The new devices sit in ota_core, so every mismatch sample was drawn afresh.
+
 **One capacitor cannot compensate the R string.** A single cmim across R2 can match the tap's phase or its magnitude at 38 kHz, not both, because the string is a distributed line (w R2 C of about 4.5). A second cmim bridges the first half of R2, and the pair is trimmed at typical.
 
 **Output 71 mV above VCM at fast_hot.** The input side of the NMOS output mirror had its cascode gate on a diode bias (ncas), while the output side's cascode is regulated by MBOOST. The two mirror devices therefore sat at different drain voltages (0.155 V and 0.085 V at fast_hot, in an operating point of one OTA as a follower that is not kept), which gave an output current offset of 0.34 uA and kept OUT 71 mV off VCM in normal mode. In calibration OUT's swing then barely crossed VCM, and at fast_hot the relay stopped after a few edges. Sharing nboost between both cascodes matched the drain voltages but cut Ro to 4 MOhm, because the booster then moved the input side too. The input side now has its own replica booster (MBOOSTA), and the ota bench gives an offset of 0.15, 0.13 and 0.74 mV at typ, slow_cold and fast_hot (`signoff sim signoff/diptune.toml ota --corner CORNER`).
