@@ -42,9 +42,9 @@ vb0 b0 0 0
 
 xdut vdd 0 iref inp out vcm hold osc_en kick comp_en comp_out b5 b4 b3 b2 b1 b0 diptune_core
 
-* starting guesses near mid-rail for the integrating nodes, the servo loops and the tap
-.nodeset v(out)={0.46*vdd} v(vcm)={0.46*vdd} v(xdut.set)={0.46*vdd} v(xdut.xfilter.a)={0.46*vdd} v(xdut.xfilter.vref)={0.46*vdd}
-+ v(xdut.sout)={0.46*vdd} v(xdut.seta)={0.46*vdd} v(xdut.xfilter.tap)={0.46*vdd}
+* starting guesses near mid-rail for the integrating nodes and the tap; none on the servo
+* nodes, which sit off mid by the offset that their servo nulls
+.nodeset v(out)={0.46*vdd} v(vcm)={0.46*vdd} v(xdut.xfilter.a)={0.46*vdd} v(xdut.xfilter.tap)={0.46*vdd}
 
 .tran 0.5u 100u
 .meas tran isupply avg i(vvdd) from=50u to=100u

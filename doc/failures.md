@@ -80,6 +80,8 @@ Each entry gives what failed, its cause and the fix.
 
 **No operating point in a sample, again, from the nodesets on servo 2.** In CI's sign-off run of commit c2d3d7e, the first with the comparator's two precharge switches, mismatch sample 3 at slow_cold found no operating point at code 0 in the ac and hd3 benches (Newton's method, gmin stepping and source stepping all failed, and the benches refuse the fallback), so rows f0_code63_mismatch and hd3_mismatch got 7 of 8 values and the run ended in SIGNOFF FAIL. The benches still held servo 2's output (seta) and the VCM amplifier's input (set) at mid. In that sample they sit 4 mV below it, and without those two nodesets Newton's method finds the point directly (OUT 3.0 mV and A 0.8 mV below mid). The operating points of the ac bench's netlists of that run at codes 0, 15, 16, 31, 32, 47, 48 and 63, nominal and 8 samples at each corner, and of the osc bench's whole circuit at typ with its 4 samples, 222 in all (decks outside the benches, not kept), all converged without the fallback once seta and set had no nodeset; with them, sample 3 at slow_cold failed at codes 0 and 16. The benches now set only OUT, VCM, node A and the tap. The switches are off in these benches and the comparator is the last block netlisted, and every mismatch figure of CI's next run (commit 005735e) equals that of the runs before the switches, so they changed the path of Newton's method, not the operating point.
 
+**Offset sample 3 at the fallback.** With every mismatch sample drawn afresh by the dump branch's new devices, sample 3 at slow_cold found no operating point in the offset bench and took ngspice's transient fallback, with OUT 151 mV and node A 149 mV above mid, so out_offset and a_offset read 180 and 177 mV at three sigma (CI's sign-off run of commit 98fe8e6). The offset and idd decks still held the four servo nodes at mid, which the command benches no longer do. Without those nodesets all 8 samples converge with no fallback, at -4.7 and -5.3 mV at three sigma (`signoff sim signoff/diptune.toml offset --corner slow_cold --samples 8`).
+
 **Servos far from their set point after power-up.** The integrating capacitors of both servos, the 18 pF of OTA1's reference low-pass and the 4.5 pF at the VCM amplifier's input returned to vss, so at power-up every one of them started at 0 V and the servos had to slew at about 0.15 V/ms. In a run from rest at typ (an exploratory deck, not kept) OUT was still 0.41 V below mid 3 ms after the supply rose, so a calibration started at power-up would have run with the filter far outside its window. These capacitors were then returned to mid (the servo's own set-point input), so their nodes rose with mid, and the same run put OUT 47 mV and A 92 mV below mid at 0.45 ms. The osc_powerup bench runs the first count window from rest.
 
 **Tap phase of 84 mrad at typ and the gain 0.7 dB high, from ripple on mid.** With those capacitors returned to mid, the servos' 38 kHz output current (about 15 nS times OUT's and A's swing) flowed through them into mid, a 1.4 MOhm divider tap with 1 pF, and the ripple reached OTA1's reference through its 18 pF and VCM through the 4.5 pF at the amplifier's input. VCM returns R1, so the tap took the ripple, which the ac bench read as a tap phase of 84 mrad at typ (141 mrad at ss, 1.32 V, 0 C in `make crossings` on commit fa926a3), with the gain at 20.87 dB and the bandwidth at 3.40 kHz. The pending tap_phase row hid it, because it was already open. Returning the capacitors to vss brought the tap back to -2.8 mrad and the gain to 20.14 dB (ac bench at typ). Each capacitor is now split between vdd and vss in mid's ratio, 0.46 to 0.54, so its node still starts at the set point at power-up while the servos' current goes to the rails; the ac bench at typ gives the same -2.79 mrad and 20.14 dB.
