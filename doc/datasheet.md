@@ -26,7 +26,7 @@ In normal mode OTA1 integrates the difference between OUT and VCM onto node A, w
 
     w0 = Gm / sqrt(C1 C2)      H0 = Gm Rt / (Gm R1 + 1 + Go Rt + Gm^2 Rs Rt)      Q = H0 sqrt(C2/C1)
 
-where Rt = R1 + R2, Go is the OTAs' output conductance referred to OUT and Rs the source resistance at inp. OTA1's output current returns through C1 into the source, which is the Gm^2 Rs term. At 1 kOhm it costs 0.41 dB of gain at typ against a 50 ohm source (20.14 against 20.55 dB, rows gain and gain_low_source of the sign-off run of commit 132c43f), and a source above 1 kOhm is not supported. In calibration C1 is switched off inp, so Rs does not enter the oscillator's Q_osc = w0 C2 Rt.
+where Rt = R1 + R2, Go is the OTAs' output conductance referred to OUT and Rs the source resistance at inp. OTA1's output current returns through C1 into the source, which is the Gm^2 Rs term. At 1 kOhm it costs 0.41 dB of gain at typ against a 50 ohm source (20.14 against 20.55 dB, rows gain and gain_low_source of the sign-off run of commit 401b7f3), and a source above 1 kOhm is not supported. In calibration C1 is switched off inp, so Rs does not enter the oscillator's Q_osc = w0 C2 Rt.
 
 The R string is a compensated divider. R2 is a distributed RC line at 38 kHz, and two cmim capacitors across it bring the tap within 3 mrad of OUT at the typical corner.
 
@@ -136,7 +136,7 @@ The model agrees with the whole filter on transistors within 0.32% at the three 
 
 ## Characteristics
 
-The figures below come from the sign-off run that CI made of commit 132c43f (`signoff run signoff/diptune.toml` on a clean clone), with no mismatch unless a row says so. The source column says where each comes from: the transistor circuit with the blocks' schematic netlists and the tail-DAC array extracted from its layout in both OTAs (transistors), or the real-number model with the parameters that the same run simulated at that corner (model). The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF. The limit column gives the specification's limit, or the project's own where the specification has none.
+The figures below come from the sign-off run that CI made of commit 401b7f3 (`signoff run signoff/diptune.toml` on a clean clone), with no mismatch unless a row says so. The source column says where each comes from: the transistor circuit with the blocks' schematic netlists and the tail-DAC array extracted from its layout in both OTAs (transistors), or the real-number model with the parameters that the same run simulated at that corner (model). The filter figures are taken at the code whose f0 lies nearest 38.0 kHz, from a 1 kOhm source into 1 pF. The limit column gives the specification's limit, or the project's own where the specification has none.
 
 | parameter | limit | typ | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|---|
@@ -152,21 +152,21 @@ The figures below come from the sign-off run that CI made of commit 132c43f (`si
 | f0 at that code | | 38.02 | 37.87 | 38.36 | kHz | transistors |
 | peak gain | | 20.14 | 19.89 | 20.21 | dB | transistors |
 | gain at 38.0 kHz | 18.5 to 21.5 | 20.14 | 19.87 | 20.04 | dB | transistors |
-| gain at 38.0 kHz from a 50 ohm source | 18.5 to 21.5 | 20.55 | 20.31 | 20.40 | dB | transistors |
+| gain at 38.0 kHz from a 50 ohm source | 18.5 to 21.5 | 20.55 | 20.31 | 20.41 | dB | transistors |
 | -3 dB bandwidth | 2.8 to 5.2 | 3.71 | 3.82 | 3.69 | kHz | transistors |
 | HD3 at 20 mV peak in | -32 or less | -69.1 | -49.9 | -63.0 | dBc | transistors |
 | OUT peak at 20 mV in | | 208 | 197 | 211 | mV | transistors |
 | oscillation against AC f0 at code 32 | within 1.5% | -0.17 | -0.05 | -0.30 | % | transistors |
 | the same, first window after power-up | within 1.5% | -0.09 | +0.07 | -0.21 | % | transistors |
-| oscillation amplitude at code 32 | 60 to 120 | 64.3 | 82.5 | 66.0 | mV | transistors |
+| oscillation amplitude at code 32 | 60 to 120 | 64.3 | 82.6 | 66.1 | mV | transistors |
 | enable to end of first count window | 1000 or less | 533 | 648 | 446 | us | transistors |
 | ring-down by 40 dB after a restore | 1000 or less | 473 | 569 | 271 | us | transistors |
 | OTA Gm at codes 0, 26 and 63 | | 2.62, 4.60, 7.20 | 2.39, 4.16, 6.43 | 2.83, 4.99, 7.89 | uS | transistors |
-| OTA Gm phase at 38 kHz, code 26 | within 2 | -0.01 | -0.03 | -0.26 | mrad | transistors |
+| OTA Gm phase at 38 kHz, code 26 | within 2 | -0.02 | -0.04 | -0.26 | mrad | transistors |
 | OTA output resistance | 120 or more | 618 | 489 | 593 | MOhm | transistors |
 | OTA Gm compression at 120 mV | 0.3 or less | 0.10 | 0.05 | 0.19 | % | transistors |
 | OTA input offset, no mismatch | | 0.09 | 0.07 | 0.13 | mV | transistors |
-| OTA supply current | | 7.38 | 6.94 | 7.83 | uA | transistors |
+| OTA supply current | | 8.41 | 7.96 | 8.87 | uA | transistors |
 | damping tap phase against OUT at 38 kHz | within 2 | -2.8 | +35.5 | -45.9 | mrad | transistors |
 | DC servo loop: unity gain, phase margin | 45 deg or more | 108 Hz, 88.8 deg | 116 Hz, 88.5 deg | 104 Hz, 89.0 deg | | transistors |
 | comparator hysteresis | 2 to 8 | 4.64 | 4.34 | 4.55 | mV | transistors |
@@ -175,17 +175,18 @@ The figures below come from the sign-off run that CI made of commit 132c43f (`si
 | VCM | | 0.552 | 0.496 | 0.607 | V | transistors |
 | VCM against 0.46 of the supply | within 10 | -0.31 | -0.39 | -0.23 | mV | transistors |
 | VCM output impedance at 38 kHz | | 15.9 | 15.3 | 18.0 | kOhm | transistors |
-| supply current, normal mode, analog | 28 or less | 17.49 | | | uA | transistors |
+| supply current, normal mode, analog | 28 or less | 19.55 | | | uA | transistors |
 | supply current of the logic in normal mode, estimate | | 0.71 | | | uA | flow's power report |
-| supply current in normal mode, analog and logic | 28 or less | 18.20 | | | uA | transistors, flow's power report |
+| supply current in normal mode, analog and logic | 28 or less | 20.26 | | | uA | transistors, flow's power report |
+| supply current at code 63 against code 0, analog and reference | within 2% | -0.41 | -0.51 | -0.31 | % | transistors |
 | recovery within 1 mV after a 0.45 V burst | 1000 or less | 204 | 21 | 206 | us | transistors |
 | OUT against its DC before the burst, after recovery | within 1 | -0.64 | -0.62 | -0.53 | mV | transistors |
 
-With device mismatch (ac bench, 8 samples at each corner, of which the gain and bandwidth rows judge those at typ) the gain stays within 19.77 to 20.23 dB and the bandwidth within 3.58 to 3.85 kHz, f0 at code 63 is 43.32 kHz or more at slow_cold and f0 at code 0 26.66 kHz or less at fast_hot. The OTA's input offset (a sigma of 13 to 15 mV, see the design failures) is removed by the servos: at slow_cold, OUT's DC lies within 3.7 mV of mid and node A's within 4.0 mV at three sigma of 8 samples (offset bench), and HD3 stays between -55.6 and -47.5 dBc in 8 samples. The oscillation against the AC f0 lies between -0.41% and -0.22% in 4 samples at typ, the overload bench's 4 samples at slow_cold recover within 110 to 369 us to within 0.68 mV of their DC before the burst, and f0 rises with every code in 8 samples at typ (smallest step 480 Hz).
+With device mismatch (ac bench, 8 samples at each corner, of which the gain and bandwidth rows judge those at typ) the gain stays within 19.84 to 20.22 dB and the bandwidth within 3.60 to 3.89 kHz, f0 at code 63 is 43.47 kHz or more at slow_cold and f0 at code 0 26.79 kHz or less at fast_hot. The OTA's input offset (a sigma of 13 to 15 mV, see the design failures) is removed by the servos: at slow_cold, OUT's DC lies within 4.7 mV of mid and node A's within 5.3 mV at three sigma of 8 samples (offset bench), and HD3 stays between -53.7 and -50.1 dBc in 8 samples. The oscillation against the AC f0 lies between -0.41% and -0.17% in 4 samples at typ, the overload bench's 4 samples at slow_cold recover within 210 to 391 us to within 0.63 mV of their DC before the burst, and f0 rises with every code in 8 samples at typ (smallest step 494 Hz).
 
 ### Full calibrations on transistors
 
-`make calibrate` runs the whole circuit on transistors, with the logic in d_cosim, through a full calibration at each corner (target 211, 1 kOhm source, a 20 mV tone at 40 kHz on the source while the filter oscillates). Its record (Full calibrations on transistors) comes from a run on commit 2e61511, whose circuit and logic are those of 92b7712, before the comparator's precharge switches, the overload detector and the clock gate. A run on the final circuit did not run through (the calibration at slow_cold stopped with 'timestep too small', and the others passed the bench's time limit beside CI), so the transistor columns below are from 2e61511. The sign-off run of commit 132c43f gives at typ code 29, +0.044%, 1.938 ms to the latched code and 0.58 mV of ringing at cal_done. Beside it stands the model's calibration at scale 1 with no DNL from the sign-off run, with `cal_en` 20 us after the reset in the transistor runs and 5 cycles after it in the model's.
+`make calibrate` runs the whole circuit on transistors, with the logic in d_cosim, through a full calibration at each corner (target 211, 1 kOhm source, a 20 mV tone at 40 kHz on the source while the filter oscillates). Its record (Full calibrations on transistors) comes from a run on commit 2e61511, whose circuit and logic are those of 92b7712, before the comparator's precharge switches, the overload detector and the clock gate. A run on the final circuit did not run through (the calibration at slow_cold stopped with 'timestep too small', and the others passed the bench's time limit beside CI), so the transistor columns below are from 2e61511. The sign-off run of commit 401b7f3 gives at typ code 29, +0.044%, 1.938 ms to the latched code and 0.58 mV of ringing at cal_done. Beside it stands the model's calibration at scale 1 with no DNL from the sign-off run, with `cal_en` 20 us after the reset in the transistor runs and 5 cycles after it in the model's.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -210,13 +211,15 @@ The two plots are drawn by `make plots` (scripts/plot_datasheet.py) from the raw
 
 Each OTA's tail is an NMOS unit array (`dac_array`): 4 diode-connected reference units take idac, 32 base units are always on, and bits d5 to d0 switch 32, 16, 8, 4, 2 and 1 units, so the tail carries (32 + code) units. Every unit is 0.6 um by 34 um, so that the current mismatch of one unit stays near 1.5%. The layout is drawn by a Magic Tcl script (layout/dac_array.tcl) and built into GDS by `make`: 99 identical units on one pitch and in one orientation, in 33 rows of 3 columns, with every group placed in pairs mirrored through the array's centre (d0 takes the centre), a full ring of dummy units with their gates on vss, and one Metal3 track for each net over every unit. The schematic carries the same dummies, so LVS compares 175 devices.
 
-In the sign-off run of `signoff run signoff/dac_array.toml` in CI (commit 132c43f) DRC finds no violation, LVS matches 175 devices and 9 ports, the extraction adds 1851 fF of wiring capacitance, and the array bench on the extracted netlist gives a worst DNL of 0.174 LSB in 8 mismatch samples at typ (limit 0.5 LSB), with an LSB of 19.0 to 19.3 nA. The array covers 10,722 um2. The project's own kit-rule script (scripts/kit_rules.py, run by `make test`) puts the farthest N+ region 17.9 um from a substrate tie (rule LU.b: 20 um) and no violation of the wide-metal spacing rules: M1.e and M3.e find no neighbour within their spacing of a wide line, and the array has no Metal2, Metal4 or Metal5 line wide enough for their rules, nor any line wider than 10 um. The diptune configuration simulates this extracted array in both OTAs.
+In the sign-off run of `signoff run signoff/dac_array.toml` in CI (commit 401b7f3) DRC finds no violation, LVS matches 175 devices and 9 ports, the extraction adds 1851 fF of wiring capacitance, and the array bench on the extracted netlist gives a worst DNL of 0.174 LSB in 8 mismatch samples at typ (limit 0.5 LSB), with an LSB of 19.0 to 19.3 nA. The array covers 10,722 um2. The project's own kit-rule script (scripts/kit_rules.py, run by `make test`) puts the farthest N+ region 17.9 um from a substrate tie (rule LU.b: 20 um) and no violation of the wide-metal spacing rules: M1.e and M3.e find no neighbour within their spacing of a wide line, and the array has no Metal2, Metal4 or Metal5 line wide enough for their rules, nor any line wider than 10 um. The diptune configuration simulates this extracted array in both OTAs.
 
 ![Tail-DAC unit array, drawn by layout/dac_array.tcl (make layout-plot)](dac_array.png)
 
 ## Supply current
 
-The analog circuit takes 17.49 uA in normal mode at typ (idd bench in the sign-off run), of which the two OTAs take 14.8 uA (7.38 uA each, ota bench). The bias block, the VCM amplifier and its divider (1.32 uA, vcm bench), the two servos (0.1 uA each), the overload detector (about 0.2 uA) and the reference branch take the rest. The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply. With its clock gated, the flow's power report puts it at 0.71 uA in normal mode at the typical Liberty, an estimate, so the whole IP takes 18.20 uA against the specification's 28 uA (own row normal_total_current, flow bench).
+The analog circuit takes 19.55 uA in normal mode at typ (idd bench in the sign-off run), of which the two OTAs take 16.8 uA (8.41 uA each, ota bench). The bias block, the VCM amplifier and its divider (1.32 uA, vcm bench), the two servos (0.1 uA each), the overload detector (about 0.2 uA) and the reference branch take the rest.
+
+In each OTA the second pair draws its tail current from vdd through the mirror diodes, and the output copies draw 1.5 times as much again. The units that the code switches off flow into a dump branch that draws the same from vdd, through one diode for both dump devices and its cascoded 1.5 times copy to vss, so the supply current does not step with the code. From code 0 to 63 it moves by -0.41% at typ (20.53 to 20.44 uA with the reference), -0.51% at slow_cold and -0.31% at fast_hot (idd_step bench). The comparator, the relay ladder and the kick ladder are powered only in calibration. The logic's current is not simulated, because d_cosim carries no supply. With its clock gated, the flow's power report puts it at 0.71 uA in normal mode at the typical Liberty, an estimate, so the whole IP takes 20.26 uA against the specification's 28 uA (own row normal_total_current, flow bench).
 
 ## Limitations
 
