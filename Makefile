@@ -51,7 +51,7 @@ kit-rules: layouts
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# the three corners at 38.0 kHz and typ at both ends of the target range (26.1 and 44.4 kHz, whose
+# the three corners at 38.0 kHz and typ at targets 307 and 180 (26.1 and 44.4 kHz, whose
 # ring-down times differ most) run side by side, one ngspice thread each, with a run folder each
 CALIBRATION_CORNERS := typ slow_cold fast_hot
 CALIBRATION_TARGETS := 26.1 44.4

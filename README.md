@@ -124,7 +124,7 @@ Every test (logic, measurement scripts, netlists, the project's kit rules on the
 
 Outside CI:
 
-    make calibrate      # full calibrations on transistors at three corners and at both ends of the target range, written to doc/calibration.md
+    make calibrate      # full calibrations on transistors at three corners and at typ for targets 180 and 307, written to doc/calibration.md
     make model-corners  # the model's corner files from the model bench at each corner
     make flow           # the logic through the kit's OpenROAD flow, into build/flow
     make crossings      # the blocks' benches at the corner crossings, written to doc/crossings.md

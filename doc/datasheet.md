@@ -1,6 +1,6 @@
 # diptune datasheet
 
-diptune is a second-order bandpass filter centred on 38 kHz with 20 dB of gain, which tunes itself at power-up. Its centre frequency is set by the tail current of two OTAs, which a 6-bit DAC on a fixed base of 32 units controls, so f0 is proportional to (32 + code). A calibration turns the filter into a relay oscillator, counts eight of its periods against the 1 MHz clock and finds the code by successive approximation. The code is then held until the next calibration.
+diptune is a second-order bandpass filter centred on 38 kHz with 20 dB of gain, which tunes itself at power-up. Its centre frequency is set by the tail current of two OTAs, which a 6-bit DAC on a fixed base of 32 units controls, so f0 is proportional to (32 + code). A calibration turns the filter into a relay oscillator, counts eight of its periods against the 1 MHz clock and finds the code by successive approximation. The code is then held, and f0 follows temperature and supply until the next calibration.
 
 ## Ports
 
@@ -58,9 +58,11 @@ The comparator takes its threshold from OUT itself. A follower on OUT drives one
 
 For each bit from b5 down, the logic discards 2 comparator periods and counts clock cycles over the next 8. A count above the target means the filter is slow, so the bit is kept. After b0 the logic compares the counts of the two codes that bracket the target, latches the nearer, and restores normal mode. `cal_done` rises 2.375 target counts later (500 us at 38.0 kHz, 729 us at 26.1 kHz), when the ring-down of the restore is below 1 mV. The wait follows the target because the ring-down's time constant, 2Q/w0, grows with the period.
 
+The latched code is held. The centre frequency is within 3% of the target at the temperature and supply of the calibration, and a change of either calls for a new calibration (a rising `cal_en`).
+
 ### Target pin
 
-`target` carries the number of clock cycles that 8 periods of the wanted centre frequency take, rounded to the nearest integer: target = 8 f_clk / f_target, 211 for 38.0 kHz with the 1 MHz clock (210.5 exactly, so the rounding adds up to 0.24% of error). The pin is static and is read at every count decision. A count above the target means the filter is slow and the bit is kept. Targets from 180 to 307 (26.1 to 44.4 kHz) lie within the tuning range at every corner. For a target beyond the range at the corner of the moment, the calibration ends at code 0 or 63 with `cal_range` asserted.
+`target` carries the number of clock cycles that 8 periods of the wanted centre frequency take, rounded to the nearest integer: target = 8 f_clk / f_target, 211 for 38.0 kHz with the 1 MHz clock (210.5 exactly, so the rounding adds up to 0.24% of error). The pin is static and is read at every count decision. A count above the target means the filter is slow and the bit is kept. Targets from 185 to 298 (43.2 to 26.8 kHz) lie within the tuning range at the three corners and in every mismatch sample of the sign-off run of commit 401b7f3, with 1 uA at iref, where f0 at code 63 is 43.47 kHz or more and f0 at code 0 is 26.79 kHz or less (Characteristics). Nearer the ends, the calibration can end at code 0 or 63 with `cal_range` asserted, as it does for any target beyond the range at the corner of the moment.
 
 ### Status
 
