@@ -193,7 +193,7 @@ C {lab_pin.sym} 2120 570 0 1 {name=l97 lab=dumpd}
 C {lab_pin.sym} 2080 600 0 0 {name=l98 lab=logp}
 C {lab_pin.sym} 2120 630 0 1 {name=l99 lab=dump}
 C {lab_pin.sym} 2120 600 0 1 {name=l100 lab=vss}
-T {holds dump within 50 mV of tail, drain on a diode like the pair} 2060 660 0 0 0.2 0.2 {}
+T {holds dump within 60 mV of tail, drain on a diode like the pair} 2060 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MDUMPN l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2420 570 0 1 {name=l101 lab=dumpd}
