@@ -28,7 +28,7 @@ Each entry gives what failed, its cause and the fix.
 
 **Gm 14% away from proportional to the code.** The second pair left weak inversion at the high codes. The pair is now 8 um by 0.5 um. A sweep of Gm over the code outside the benches (not kept) put its bow at 9% per unit from code 0 to 63, and the mono bench finds f0 monotonic in the code.
 
-**Supply current stepped with the code.** The dump devices returned the switched-off units straight to vdd, while each unit in the tail also draws 1.5 times its current again through the output copies MPA1 and MPB1, so the supply rose by 1.5 units per unit turned on in each OTA: +3.37 uA (+19.8%) from code 0 to 63 at typ, +19.9% at slow_cold and +19.5% at fast_hot (`signoff sim signoff/diptune.toml idd_step` at each corner on commit a6411dc). The dump drains now meet one PMOS diode as wide as MPA and MPB together, and its 1.5 times copy, cascoded as MPA1C, sinks to vss. The step fell to -0.41%, -0.51% and -0.31%, and the supply at code 0 rose by 3.46 uA at typ, while f0, gain, bandwidth and the tap phase kept their shown digits at the three corners (idd_step and ac benches in CI's sign-off run of commit 401b7f3). The new devices sit in ota_core, so every mismatch sample was drawn afresh.
+**Supply current stepped with the code.** The dump devices returned the switched-off units straight to vdd, while each unit in the tail also draws 1.5 times its current again through the output copies MPA1 and MPB1, so the supply rose by 1.5 units per unit turned on in each OTA: +3.37 uA (+19.8%) from code 0 to 63 at typ, +19.9% at slow_cold and +19.5% at fast_hot (`signoff sim signoff/diptune.toml idd_step` at each corner on commit a6411dc). The dump drains now meet one PMOS diode as wide as MPA and MPB together, and its 1.5 times copy, cascoded as MPA1C, sinks to vss. The step fell to -0.41%, -0.51% and -0.31%, and the supply at code 0 rose by 3.46 uA at typ, while f0, gain and bandwidth from the 1 kOhm source and the tap phase kept their shown digits at the three corners, and the gain from a 50 ohm source at fast_hot, the OTA's Gm phase and the oscillation amplitude moved in their last shown digit (idd_step, ac, ota and osc benches in CI's sign-off run of commit 401b7f3). The new devices sit in ota_core, so every mismatch sample was drawn afresh.
 
 **One capacitor cannot compensate the R string.** A single cmim across R2 can match the tap's phase or its magnitude at 38 kHz, not both, because the string is a distributed line (w R2 C of about 4.5). A second cmim bridges the first half of R2, and the pair is trimmed at typical.
 
